@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup netlists hbm test signoff pytest windows plots crossings clean sensitivity
+.PHONY: setup netlists layout hbm test signoff pytest windows plots layout-plot crossings clean sensitivity
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -9,11 +9,27 @@ setup:
 netlists:
 	$(PYTHON) scripts/gen_netlists.py
 
+# Drawn blocks: one Magic script each, written into build/layout
+BLOCKS := rc_detector trigger_driver clamp_array
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: $(BLOCKS:%=build/layout/%.gds)
+
+# Each script runs in a folder of its own, where Magic leaves the generated
+# device cells, and writes BLOCK.gds there.
+build/layout/%.gds: layout/%.tcl
+	rm -rf build/layout/$* && mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../$< </dev/null
+	test -s build/layout/$*/$*.gds
+	$(PYTHON_EXE) scripts/kit_layers.py build/layout/$*/$*.gds
+	cp build/layout/$*/$*.gds $@
+
 # Main job: the HBM bench at the typical corner
 hbm: setup
 	signoff sim signoff/rail_clamp.toml hbm --corner typ --samples 0
 
-test: setup signoff pytest
+test: setup layout signoff pytest
 
 # Every configuration, whole; SIGNOFF FAIL or ERROR stops here
 signoff:
@@ -33,6 +49,9 @@ windows: setup
 plots: setup
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) scripts/plot_trigger.py
+
+layout-plot: layout
+	$(PYTHON_EXE) scripts/plot_layout.py
 
 clean:
 	rm -rf build spec

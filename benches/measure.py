@@ -431,6 +431,50 @@ def measure_tlp(table, notes=None):
     }
 
 
+def measure_detector_ontime(table, notes=None):
+    # From the supply edge until the trigger current falls back below 10 uA
+    t = column(table, "time")
+    vsup = column(table, "vsup")
+    itrig = column(table, "itrig")
+    start = first_above(t, vsup, 0.1 * positive_peak(vsup, "vsup"))
+    on = first_above(t, itrig, FIRED)
+    if on is None:
+        if notes is not None:
+            notes.append("itrig never reaches 1 mA: the detector did not fire")
+        return {"ontime_us": 0.0}
+    off = first_crossing(t, itrig, OFF, FALL, after=on)
+    end = float(t[-1]) if off is None else off
+    return {"ontime_us": (end - start) * 1e6}
+
+
+def measure_driver_trigger(table, notes=None):
+    # Settled trigger current, the last 100 ns of the run
+    t = column(table, "time")
+    itrig = column(table, "itrig")
+    vn1 = column(table, "vn1")
+    fall = first_crossing(t, vn1, 0.5 * positive_peak(vn1, "vn1"), FALL)
+    stop = float(t[-1])
+    if fall is None or fall > stop - 200e-9:
+        raise MeasureError("n1 does not fall at least 200 ns before the end of the run")
+    return {"itrig_ma": window_mean(t, itrig, stop - 100e-9, stop) * 1e3}
+
+
+def measure_array_on(table, notes=None):
+    # The TLP window, and the share of the least-conducting cell in it: every
+    # cell must be triggered, not only most of them
+    figures = measure_tlp(table, notes)
+    t = column(table, "time")
+    vsrc = column(table, "vsrc")
+    on = first_above(t, vsrc, 0.5 * positive_peak(vsrc, "vsrc"))
+    cells = [window_mean(t, column(table, name), on + 70e-9, on + 90e-9) for name in cell_columns(table)]
+    if not cells:
+        raise MeasureError("no icol columns for icell_min_ratio")
+    if max(cells) <= 0:
+        raise MeasureError("no cell carries collector current in the window")
+    figures["icell_min_ratio"] = min(cells) / max(cells)
+    return figures
+
+
 def measure_hbm_rearm(table, notes=None):
     # The second discharge is a further 2 kV step on the same source; judge it
     # as a fresh hbm run from just before its edge
@@ -500,6 +544,9 @@ BENCHES = {
     "hbm_repeat": measure_hbm_repeat,
     "hbm_en_high": measure_hbm,
     "power_cycle": measure_ramp,
+    "detector_ontime": measure_detector_ontime,
+    "driver_trigger": measure_driver_trigger,
+    "array_on": measure_array_on,
 }
 
 

@@ -19,6 +19,7 @@ Rtest test 0 1k
 
 .include $ROOT/spice/rail_clamp.spice
 xdut vdd 0 en_n test rail_clamp
+.include $ROOT/benches/overshoot_guide.inc
 
 .option method=gear reltol=1e-4 gmin=1e-10 rshunt=1e12
 .control

@@ -11,7 +11,8 @@ Xbleed vres n1 VDD VSS sg13_hv_nmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28
 * EDGE DETECTOR
 * tau_e = 50 ns: a 250 V zap lifts e past 1 V even where a 10 ohm supply
 * slows the rail's rise to 10 ns; a 5 us ramp lifts it 36 mV.
-Xce VDD e cap_cmim w=36.5u l=36.5u                     ; 2 pF, eight times the gates on e
+Xce0 VDD e cap_cmim w=25.81u l=25.81u                  ; 2 pF with Xce1, eight times the gates on e
+Xce1 VDD e cap_cmim w=25.81u l=25.81u                  ; two halves of a 36.5 um square, as the kit's cmim stops at 30 um
 Xre e VSS VSS rppd w=0.5u l=96u b=0                    ; 25 kohm
 Xset n1 e VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
@@ -25,7 +26,8 @@ Xsets n1 s VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=
 
 * TIMER
 Xrdet vres n1 VSS rppd w=0.5u l=1923u b=0              ; 1 Mohm at 260 ohm/sq
-Xcdet n1 VSS cap_cmim w=36.5u l=36.5u                  ; 2 pF, tau 2 us
+Xcdet0 n1 VSS cap_cmim w=25.81u l=25.81u               ; 2 pF with Xcdet1, tau 2 us
+Xcdet1 n1 VSS cap_cmim w=25.81u l=25.81u
 Xreset n1 n2 vres vres sg13_hv_pmos w=5.4u l=0.6u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u  ; returns n1 to vres within 10 ns of release, faster than vres rises with a recovering rail; loses to Xsets
 
 * LOCKOUT

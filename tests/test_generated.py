@@ -19,6 +19,6 @@ def test_every_cell_has_its_lnpn_and_probes():
     assert top.count(" lnpn w=") == cells
     assert " m=" not in top
     for k in range(cells):
-        assert f"Xq{k} VDD b{k} VSS lnpn" in top
-        assert f"i(v.xdut.xq{k}.vbase)" in probes
+        assert f"Xq{k} vdd_array b{k} vss_array lnpn" in top
+        assert f"Erlim{k} rlim{k} 0 xdut.trig xdut.b{k} 1" in probes
         assert f"icol{k}" in probes

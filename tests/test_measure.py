@@ -460,6 +460,89 @@ def test_tlp_window_from_half_rise(tmp_path, capsys):
     assert figures["i_a"] == pytest.approx(1.15, abs=1e-6)
 
 
+# BLOCK BENCHES
+
+def detector_columns(t, fire, release):
+    return {
+        "time": t,
+        "vsup": piecewise(t, (0.0, 0.0), (10 * NS, 0.0), (12 * NS, 5.0), (6 * US, 5.0)),
+        "itrig": piecewise(t, (0.0, 0.0), (fire, 0.0), (fire + 10 * NS, 0.5), (release - 10 * NS, 0.5),
+                           (release, 0.0), (6 * US, 0.0)),
+        "vn1": np.zeros_like(t),
+        "vres": np.full_like(t, 5.0),
+    }
+
+
+def test_detector_ontime_from_edge_to_release(tmp_path, capsys):
+    # The supply passes 10% at 10.2 ns; itrig falls through 10 uA 0.2 ns before 2.1 us
+    t = np.linspace(0, 6 * US, 60001)
+    figures = measure_columns("detector_ontime", detector_columns(t, 20 * NS, 2.1 * US), tmp_path, capsys)
+    assert figures["ontime_us"] == pytest.approx(2.1 - 0.0102, abs=2e-4)
+
+
+def test_detector_ontime_runs_to_the_end_when_never_released(tmp_path, capsys):
+    t = np.linspace(0, 6 * US, 60001)
+    columns = detector_columns(t, 20 * NS, 7 * US)
+    figures = measure_columns("detector_ontime", columns, tmp_path, capsys)
+    assert figures["ontime_us"] == pytest.approx(6 - 0.0102, abs=2e-4)
+
+
+def test_detector_ontime_is_zero_without_a_firing(tmp_path, capsys):
+    t = np.linspace(0, 6 * US, 6001)
+    columns = detector_columns(t, 20 * NS, 2 * US)
+    columns["itrig"] = np.full_like(t, 0.5e-3)
+    code, figures, err = run("detector_ontime", write_table(tmp_path / "d.dat", columns), capsys)
+    assert code == 0 and figures["ontime_us"] == 0.0
+    assert "did not fire" in err
+
+
+def test_driver_trigger_settled_current(tmp_path, capsys):
+    t = np.arange(0, 401) * NS
+    columns = {
+        "time": t,
+        "vn1": piecewise(t, (0.0, 5.0), (20 * NS, 5.0), (22 * NS, 0.0), (400 * NS, 0.0)),
+        "itrig": piecewise(t, (0.0, 0.0), (22 * NS, 0.0), (60 * NS, 0.6), (300 * NS, 0.6), (400 * NS, 0.4)),
+        "vtrig": np.zeros_like(t),
+    }
+    figures = measure_columns("driver_trigger", columns, tmp_path, capsys)
+    assert figures["itrig_ma"] == pytest.approx(500.0, abs=1e-6)
+
+
+def test_driver_trigger_needs_a_falling_n1(tmp_path, capsys):
+    t = np.arange(0, 401) * NS
+    columns = {"time": t, "vn1": np.full_like(t, 5.0), "itrig": np.full_like(t, 0.6), "vtrig": np.zeros_like(t)}
+    code, _, err = run("driver_trigger", write_table(tmp_path / "d.dat", columns), capsys)
+    assert code == 1 and "n1 does not fall" in err
+
+
+def array_columns(t, shares):
+    columns = {
+        "time": t,
+        "vsrc": piecewise(t, (0.0, 0.0), (10 * NS, 0.0), (20 * NS, 72.0), (110 * NS, 72.0), (120 * NS, 0.0),
+                          (300 * NS, 0.0)),
+        "vpad": piecewise(t, (0.0, 0.0), (20 * NS, 4.0), (150 * NS, 5.3), (300 * NS, 0.0)),
+        "ivdd": piecewise(t, (0.0, 0.0), (20 * NS, 1.0), (150 * NS, 1.26), (300 * NS, 0.0)),
+    }
+    for k, share in enumerate(shares):
+        columns[f"icol{k}"] = share * columns["ivdd"]
+    return columns
+
+
+@pytest.mark.parametrize("shares, expected", [([0.06, 0.03, 0.06], 0.5), ([0.03, 0.06, 0.06], 0.5),
+                                              ([0.06, 0.06, 0.06], 1.0)])
+def test_array_on_least_cell_share(tmp_path, capsys, shares, expected):
+    t = np.arange(0, 301, 3) * NS
+    figures = measure_columns("array_on", array_columns(t, shares), tmp_path, capsys)
+    assert figures["vpad_v"] == pytest.approx(4.75, abs=1e-6)
+    assert figures["icell_min_ratio"] == pytest.approx(expected, abs=1e-9)
+
+
+def test_array_on_needs_cell_columns(tmp_path, capsys):
+    t = np.arange(0, 301, 3) * NS
+    code, _, err = run("array_on", write_table(tmp_path / "a.dat", array_columns(t, [])), capsys)
+    assert code == 1 and "no icol columns" in err
+
+
 # FILES
 
 def test_ramp_case_from_the_current_folder(monkeypatch, capsys):

@@ -70,6 +70,21 @@ The single-cell bench gives these lnpn figures (`signoff sim signoff/rail_clamp.
 | on-resistance times width | 0.0083 ohm mm | none found; contacts only, a lower bound |
 | self-sustained holding voltage at 70 C | 5.84 V | must exceed 3.6 V |
 
+## Layout
+
+![The three drawn blocks: rc_detector, trigger_driver and clamp_array](doc/layout.png)
+
+The detector, driver and clamp array are drawn in Magic from the kit's device generators, and each passes the kit's DRC deck and LVS in its own configuration (`signoff/rc_detector.toml`, `signoff/trigger_driver.toml`, `signoff/clamp_array.toml`). Areas are signoff's figures (CELL.area_um2) from the same CI run:
+
+| block | width x height (um) | area (um2) |
+|---|---|---|
+| rc_detector | 90.0 x 170.1 | 15,305 |
+| trigger_driver | 69.5 x 147.5 | 10,251 |
+| clamp_array | 127.4 x 170.0 | 21,658 |
+| total | | 47,214 |
+
+For scale, the kit's IOPadIOVdd cell is 80 x 180 um (14,400 um2), so the three blocks take 3.3 of its area. The blocks are not placed at the top level, which is a netlist only. The design notes give the floorplans, the wiring resistance put into the top level, the current density of each layer at 1.33 A and the block rows.
+
 ## Use
 
 Two commands do all the set-up on a fresh machine and run the work:
@@ -79,7 +94,7 @@ make hbm     # the HBM bench at the typical corner
 make test    # signoff run on every configuration in signoff/, then the measurement tests
 ```
 
-`make test` is what `.ci/run` calls; on a clean clone with an empty HOME it took 1 min 43 s of wall time on 8 cores (at commit c4ff344). Both need the project's tools: ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command, which runs the benches at every corner and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make test` prints. Outside CI, `make crossings` runs every bench at the four crossings of the specification's ranges, `make sensitivity` runs hbm, hbm_powered, tlp, lnpn_cell and live on copies of the lnpn model with its gain or on-resistance changed (written into `build/sensitivity/`, the model file untouched), `make windows` reruns the leakage window and `make plots` redraws `doc/hbm_trigger.png`.
+`make test` is what `.ci/run` calls; on a clean clone with an empty HOME it took 1 min 43 s of wall time on 8 cores (at commit c4ff344). Both need the project's tools: ngspice 45, Magic 8.3, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command, which runs the benches at every corner and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make test` prints. Outside CI, `make crossings` runs every bench at the four crossings of the specification's ranges, `make sensitivity` runs hbm, hbm_powered, tlp, lnpn_cell and live on copies of the lnpn model with its gain or on-resistance changed (written into `build/sensitivity/`, the model file untouched), `make windows` reruns the leakage window `make plots` redraws `doc/hbm_trigger.png` and `make layout-plot` redraws `doc/layout.png`. `make test` draws the three blocks (`make layout`) before it signs them off; the layout scripts need Magic and the kit's Magic technology, and `scripts/kit_layers.py` and the rule check need Python's klayout module.
 
 ## Files
 
@@ -91,10 +106,15 @@ make test    # signoff run on every configuration in signoff/, then the measurem
 | `models/lateral_npn.lib` | the lnpn snapback subcircuit with its sources |
 | `benches/*.sp` | one ngspice deck per bench: hbm, hbm_en, hbm_en_high, hbm_powered, hbm_rearm, hbm_repeat, ramp, power_cycle, overshoot, live, live_ilim, standby, tlp, lnpn_cell; `probe_*.inc` and `step_guide.inc` are generated with the netlists |
 | `benches/measure.py` | the figures of each bench, read from its waveform table; tests in `tests/test_measure.py` |
-| `signoff/` | the configuration, the locked limits (a copy) and the pending list |
+| `layout/*.tcl` | one Magic script per drawn block, run by `make layout` into `build/layout/` |
+| `scripts/kit_layers.py` | adds EXTBlock and DigiSub, which Magic does not write, to each GDS |
+| `scripts/layout_rules.py` | the own LU.b and wide-metal spacing check; tests in `tests/test_layout_rules.py` |
+| `scripts/plot_layout.py` | draws `doc/layout.png` from the written GDS (`make layout-plot`) |
+| `signoff/` | the configuration of the whole clamp, one of kind analog per drawn block, the locked limits (a copy) and the pending list |
+| `tests/faults/` | the planted layout fault, a patch that signoff applies to a copy |
 | `crossings/` | the configuration that adds the four crossings and the power_cycle rows |
 | `scripts/sensitivity.py` | the model-sensitivity run; tests in `tests/test_sensitivity.py` |
-| `doc/` | design notes, design review, failure notes, HBM trigger plot |
+| `doc/` | design notes, design review, failure notes, HBM trigger plot, layout plot |
 
 ## Pins
 
@@ -107,4 +127,4 @@ make test    # signoff run on every configuration in signoff/, then the measurem
 
 ## Status
 
-The detector and driver are the repaired ones of the design review (V1 to V9, P1 to P6). Every row is judged on the schematic with estimated wire loads; the layouts of the three leaves, the SystemVerilog model and its agreement row, the planted faults and the datasheet are not built yet, and `signoff/pending` lists each of them with the stretch goal and the one row missed after three attempts (a powered weak zap with en_n held high). The crossing and sensitivity runs were made once, outside CI; the design notes record them.
+The detector and driver are the repaired ones of the design review (V1 to V9, P1 to P6). The three leaves are drawn, DRC-clean and LVS-matched, and every row is judged on their extracted netlists (capacitance only) with the wiring resistance estimated by hand and entered at the top level. The top level itself, the placement of the blocks and the wiring between them, is a netlist and is not drawn. Several parts of the discharge path carry up to 2.4 times the kit's DC current rating at the HBM peak, and the array's supply spines up to 3.7 times if the chip feeds them at their middles; the kit gives no pulse rating (design notes). The SystemVerilog model and its agreement row, the two planted circuit faults and the datasheet are not built yet. `signoff/pending` lists each of them with the stretch goal, the one row missed after three attempts (a powered weak zap with en_n held high) and a miss of the kit's DRC deck, which passes gaps between two wide lines that the own rule check flags. The crossing and sensitivity runs were made once, outside CI; the design notes record them, the crossings on the extracted blocks and the sensitivity on the schematic.

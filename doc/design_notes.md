@@ -63,9 +63,9 @@ The first cut's detector tripped inv1 at a fraction of the reservoir, which on a
 | part | devices | size and reason |
 |---|---|---|
 | reservoir | Xdio, Xcres, Xbleed | 200 um PMOS diode (bulk on vres, blocks once the rail sags); 20 pF thick-oxide gate capacitor, ten times C_det; a 0.3 um / 5 um bleed from vres to VDD, gated by n1, empties it into a fallen rail after the hold |
-| edge detector | Xce, Xre, Xset | C_e 2 pF cmim and R_e 25 kohm rppd, tau_e = 50 ns: a 250 V zap, which rises at about 0.17 V/ns through the 10 ohm supply and the 1 nF, lifts e past 1 V, while the 5 us ramp lifts it 36 mV. Xset (20 um) pulls n1 low from e |
+| edge detector | Xce0, Xce1, Xre, Xset | C_e 2 pF cmim (two 25.81 um squares, as Magic's generator stops at 30 um) and R_e 25 kohm rppd, tau_e = 50 ns: a 250 V zap, which rises at about 0.17 V/ns through the 10 ohm supply and the 1 nF, lifts e past 1 V, while the 5 us ramp lifts it 36 mV. Xset (20 um) pulls n1 low from e |
 | set pulse | Xcs, Xrs, Xsets | on a powered rail the clamp holds the edge to a volt within nanoseconds, too short for e alone; each firing also sets n1 through a 20 ns pulse (0.2 pF, 100 kohm) from n3b |
-| timer | Xrdet, Xcdet | 1 Mohm rppd and 2 pF cmim on vres, tau 2 us, which holds 1.35 us at fast_hot while the rail sags |
+| timer | Xrdet, Xcdet0, Xcdet1 | 1 Mohm rppd and 2 pF cmim (two 25.81 um squares) on vres, tau 2 us, which holds 1.35 us at fast_hot while the rail sags |
 | reset | Xreset | 5.4 um / 0.6 um PMOS from vres to n1, gated by n2: n1 follows vres while idle, so it never lags a ramp and no event starts with a head start; it loses to Xset and Xsets |
 | lockout | Xlkp, Xclk, Xrlk, Xlock | lk charges from vres while n3 is low and decays through 1 Mohm and 0.5 pF (0.5 us) after the release; Xlock holds e low meanwhile, so the rail's own recovery edge cannot set the timer again. Charged from vres because a current-limited supply leaves the rail below 1 V while the clamp is on |
 | inv1 | Xn1, Xp1, Xkeep | 3 um / 4 um NMOS against a 12 um / 1 um PMOS on vres (long NMOS: little crowbar current from the reservoir); a 1 um / 4 um keeper on n2, gated by n3, holds the idle state in subthreshold |
@@ -102,21 +102,88 @@ t_clamp_ns is the time from the edge start until the VDD pin carries 90% of the 
 
 At 3.0 V with slow devices the takeover is 0.08 to 0.25 ns late, but as unpowered it is gradual and the pad stays at 5.22 V or below. With en_n held high the takeover is about 0.4 ns later at typ and fast_hot (2.91 and 2.80 ns), 0.56 ns sooner at slow_cold (3.12 ns), and the pad reaches 5.69 V (fast_hot).
 
-## Area
+## Layout
 
-No block is drawn yet, so these are estimates from the device dimensions: a MOS finger as (W_f + 1.0 um) x (L + 0.6 um) plus 1.6 um of end diffusion, a cmim as (w + 1.2 um) x (l + 1.2 um), an rppd as a straight strip (w + 1.0 um) x (l + 2.0 um), and the block as 1.5 times the sum of its devices for wiring.
+Each leaf is drawn by a short Magic script (`layout/*.tcl`, run by `make layout`) from the kit's device generators, and `scripts/kit_layers.py` then adds two layers that Magic's IHP technology does not write: EXTBlock over every rppd, without which no deck sees the resistor, and DigiSub (60/0) over Magic's digisub, which Magic writes as DigiBnd (16/0). Each block has its own configuration of kind analog (`signoff/BLOCK.toml`) with DRC, LVS, extraction, one row on the block alone and the own rule check below. Every figure of `signoff/rail_clamp.toml` is now simulated on the three extracted netlists (capacitance only) with the estimated wiring resistance of the next section at the top level.
 
-| block | MOS (um2) | cmim (um2) | rppd (um2) | devices (um2) | block estimate (um2) |
+| block | width x height (um) | area (um2) | estimate before drawing (um2) |
+|---|---|---|---|
+| rc_detector | 90.0 x 170.1 | 15,305 | 23,000 |
+| trigger_driver | 69.5 x 147.5 | 10,251 | 13,000 |
+| clamp_array | 127.4 x 170.0 | 21,658 | 15,000 |
+| total of the three | | 47,214 | 51,000 |
+
+The total is 3.3 times the kit's IOPadIOVdd cell (80 x 180 um). The top level (the three blocks and the wiring between them) is a netlist only and is not drawn.
+
+- rc_detector: the six rows of the 20 pF gate capacitor at the bottom, each in its own guard ring, then the rppd bank (R_e, R_det, R_lk, R_s), with R_det and R_lk drawn the same way side by side (35 straight segments of 54.94 um each), then a routing channel and the row of small MOS with the vres n-well at the right. Every cmim lies over the rppd bank, where each capacitor net meets the bank or the top row. C_e and C_det are each two 25.81 um squares, because Magic's cmim generator stops at 30 um; the schematic lists the same parallel parts. About 85 x 75 um of Metal5 and TopMetal1 over the gate capacitor is still free.
+- trigger_driver: inv3's PMOS (80 fingers of 20 um) along the bottom edge with the trig bus (TopMetal1) below it, two logic rows with the VDD and vres wells on the right and the disable stacks and NOR pull-downs as adjacent pairs, R_en (64 segments of 30.05 um) and the 10 pF gate capacitor at the top. The override capacitor lies over the logic rows, its top plate part of the VDD bus.
+- clamp_array: sixteen copies of one square cell (20.4 um ring) on a 28 x 43 um lattice, two cells to a unit, with each cell's R_lim beside its tap (one above the unit, one below, as a 40 um limit is as long as two cells are wide). A cell is two 8-finger halves around the centre p+ tap, inside a grounded p+ ring, with digisub over the interior only. The trigger tree is fed at the array's centre (trig on TopMetal2) and reaches every R_lim over the same path (trunk, branch, riser, cross-piece, leg). VDD and VSS run on TopMetal2 straps, two a row, fed from TopMetal1 spines at both edges.
+
+In `build/extracted/clamp_array.spice` each of b0 to b15 reaches exactly the bulks of its cell's sixteen fingers and one end of its R_lim, and signoff's LVS keeps the sixteen bases apart. The kit's DRC deck passes with the DigiSub layer drawn.
+
+### Block rows
+
+| row | bench | limit | schematic | extracted |
+|---|---|---|---|---|
+| detector_ontime | a 2 ns edge to 5 V; the detector closed through the driver into the array's trigger load | 1.0 to 4.0 us | 1.79 to 2.49 us | 1.84 to 2.55 us |
+| driver_trigger_current | n1 falls with the rail at 5 V; sixteen R_lim into the cells' bases through the lnpn | >= 450 mA | 496 to 737 mA | 496 to 737 mA |
+| array_on_voltage | 1.33 A in 100 ns with 450 mA of trigger taken from VDD | <= 5.33 V | 4.99 to 5.05 V | 5.12 to 5.13 V |
+| array_uniform | least over most cell collector current in that window | >= 0.8 | 1.0 | 1.0 |
+
+The figures span typ, slow_cold and fast_hot (`signoff sim ... --schematic` and `signoff run signoff/BLOCK.toml`, both in this work). The driver and array rows are a pair: the driver must deliver the trigger current that the array row assumes. The array's limit is 6.0 V less the 0.67 V that the bench rail drops at 1.33 A, not the 5.0 V budget of the whole clamp: with 450 mA of trigger the array alone sits at 5.0 to 5.1 V, while in the tlp bench the driver delivers more. The array figures are model-dependent.
+
+### Own rule check
+
+`scripts/layout_rules.py` measures LU.b (every part of an N+ area outside a well within 20 um of a substrate tie, with a 64-sided disc) and the wide-metal spacing rules on each written GDS, and checks that the GDS's top cell labels every port of the block in the netlist under test. The bench rules in each block's configuration holds every count at zero; all fifteen are zero. The kit's DRC deck, as signoff runs it, misses a gap between two lines that are both wide: a test layout with two 12 um Metal2 lines 0.5 um apart over 12 um, and two 6 um TopMetal2 lines 4 um apart over 60 um, passed it, while the own script flags both (its tests build the same cases). The kit's Metal1 rule file measures the layer against its own wide part, so that a wide line's own edge, lying in both, shields the gap to the next wide line; the other failures look the same but their rule files were not read. This stays listed in `signoff/pending`.
+
+### Planted layout fault
+
+`tests/faults/limit_off_trigger_tree.patch` leaves out the TopVia1 under the foot of one limit in `layout/clamp_array.tcl`, so that cell's R_lim is off the trigger tree. LVS reports the lost connection, and the array_uniform row fails on the extracted netlist (4e-8, the untriggered cell carries no collector current), which is the catch the fault entry names. array_on_voltage alone would not catch it: with fifteen cells sharing the trigger the array sits 0.02 V lower.
+
+### Wiring resistance
+
+Extraction gives capacitance only, so the resistance of the VDD, VSS and trig wiring in the discharge path was computed by hand from the drawn widths and via counts, with the kit's typical sheet and via resistances (the kit's interconnect description for its extraction tools, conductor and via tables): Metal1 0.110, Metal2 to Metal5 0.088, TopMetal1 0.018 and TopMetal2 0.011 ohm per square; contact 17, Via1 to Via4 9, TopVia1 2.2 and TopVia2 1.1 ohm each. A segment that collects current evenly along its length counts a third of its end-to-end resistance (half where it also delivers along its length), a strap fed from both ends a twelfth, and parallel copies divide.
+
+| net | main parts | estimate (mOhm) |
+|---|---|---|
+| array VDD | TopMetal1 spines (29), TopVia2 at the strap ends (11), per-cell TopVia2 (9), Via3 and Via4 (8), contacts (5), the rest (11) | 73 |
+| array VSS | the same, with more vias per cell | 69 |
+| array trig, feed to each R_lim | TopVia2 between tree levels (103), trunk (34), branches, risers and legs (38), vias down to the limits (14) | 190 |
+| driver trig, inv3's drains to the trig bus | Metal5 fingers (21), TopMetal1 bus (28), TopMetal1 fingers (9), vias (40) | 98 |
+| driver VDD, inv3's sources | Metal5 fingers (29), vias (56), TopMetal1 and TopMetal2 (25) | 110 |
+
+Each passes 10 mOhm, so `spice/rail_clamp.spice` carries them as four estimated resistors (array VDD, array VSS, driver VDD, and trig as one 288 mOhm resistor from the driver to the array), and the lnpn instances sit on the array's side of them. Two assumptions set the largest terms. The array's spines are taken as fed at their middles by the chip's supply bus; fed along their whole length they would add almost nothing, fed at one end about twice as much. The wiring between the blocks at the top level is not drawn and not counted. At 1.33 A the array's VDD and VSS wiring drops about 0.19 V.
+
+### Current density at 1.33 A
+
+The kit gives DC ratings only (SG13G2 Process Specification, current density section): Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, TopMetal2 16 mA/um, contact 0.3 mA, Via1 to Via4 0.4 mA, TopVia1 1.4 mA and TopVia2 10 mA each, and rppd 1.2 mA/um. Currents are at the HBM peak: 1.33 A into the clamp, of which about 0.5 A is trigger current (0.83 A through the array's VDD, 1.33 A through its VSS, 52 and 83 mA a cell, 31 mA an R_lim).
+
+| path | layer | element | load | DC rating | ratio |
 |---|---|---|---|---|---|
-| rc_detector | 5,800 (of which the 20 pF gate capacitor 5,400) | 3,400 | 6,200 | 15,400 | 23,000 |
-| trigger_driver | 5,200 (inv3's PMOS 1,700, the 10 pF gate capacitor 2,800) | 380 | 2,900 | 8,500 | 13,000 |
-| clamp_array | 3,200 (sixteen cells, without rings) | | 5,400 | 8,600 | about 15,000 with the cells' rings and taps |
+| array VSS | TopMetal2 | strap, 8.4 um, fed from both ends | 19.8 mA/um | 16 | 1.24 |
+| array VDD | TopMetal2 | strap | 12.4 mA/um | 16 | 0.78 |
+| array VDD, VSS | TopMetal1 | spine, 6 um, fed at its middle | 35 to 55 mA/um | 15 | 2.3 to 3.7 |
+| array VSS | TopVia2 | 8 a cell | 10.4 mA | 10 | 1.04 |
+| array VDD, VSS | TopVia1 | 80 a cell | 0.65 to 1.04 mA | 1.4 | 0.74 |
+| array VDD, VSS | Via4 | 150 / 216 a cell | 0.35 to 0.38 mA | 0.4 | 0.95 |
+| array VDD, VSS | Via3 | 120 / 180 a cell | 0.43 to 0.46 mA | 0.4 | 1.15 |
+| array VDD, VSS | Via1, Via2 | 192 / 240 a cell | 0.27 to 0.35 mA | 0.4 | 0.88 |
+| array VDD, VSS | contact | 232 / 290 a cell | 0.22 to 0.29 mA | 0.3 | 0.97 |
+| array trig | TopMetal1 | trunk, 12 um | 20.8 mA/um | 15 | 1.39 |
+| array trig | TopMetal2 | branch, 5.6 um | 22.3 mA/um | 16 | 1.39 |
+| array trig | TopVia2 | 4 from branch to riser | 15.6 mA | 10 | 1.56 |
+| array trig | rppd | R_lim, 40 um | 0.75 to 0.89 mA/um (hbm row) | 1.2 | 0.74 |
+| driver trig, VDD | Metal1 + Metal2 | diffusion strips | 1 to 1.6 mA over 0.66 mA | | 2.4 |
+| driver trig, VDD | Via2, Via4 | | 0.56 to 0.78 mA | 0.4 | 1.95 |
+| driver trig | TopMetal1 | fingers into the bus | 18 mA/um | 15 | 1.2 |
+| driver VDD | Metal3 + Metal4 | band ends | 11 mA over 8 mA | | 1.4 |
+| driver | contact, Via1, Via3, TopVia1, TopVia2, TopMetal2 | | | | under 1 |
 
-The first cut's three cmim alone covered 41,000 um2; the repaired blocks together come to about 51,000 um2 by this estimate, of which capacitors are about 12,000 um2 (cmim 3,800, gate capacitors 8,200). The three 1 Mohm rppd strips (about 8,700 um2) are now the largest single items; the kit's high-resistance poly, about five times rppd's sheet resistance, or cmim drawn over the driver's devices are the next steps, and the drawn figures (CELL.area_um2) will replace these.
+Several parts of the path carry up to 2.4 times their DC rating, and the array's spines up to 3.7 times if they are fed at their middles. These are electromigration ratings for continuous current, while an HBM discharge lasts about a microsecond; the kit publishes no pulse rating, so these figures are not a pass or fail for the discharge. The only continuous current through this path is the test mode's, at most 100 mA from a current-limited supply, which every part carries within its rating. Bringing the trigger tree within its DC rating costs about 20% more array area (wider cell and row pitches); the driver's strips sit at the finger pitch and would need another finger layout. Neither is done.
 
 ## Measurement
 
-`benches/measure.py` reads each bench's wrdata table and prints the figures; `tests/test_measure.py` holds its tests. Clamp-cell current is the current into the VDD pin, read by a 0 V source in the bench. It contains the array's drain current, the lnpn collector currents and the trigger current, plus the detector's and driver's own currents, so it can only read high. Trigger current is the sum of the currents into the lnpn base terminals. A firing is the trigger current rising through 1 mA from the off state; it is off again only below 10 uA, so a dip within one firing is not counted twice. rlim_ma_um is the largest current through any R_lim divided by its width.
+`benches/measure.py` reads each bench's wrdata table and prints the figures; `tests/test_measure.py` holds its tests. Clamp-cell current is the current into the VDD pin, read by a 0 V source in the bench. It contains the array's drain current, the lnpn collector currents and the trigger current, plus the detector's and driver's own currents, so it can only read high. Trigger current is the sum of the currents through the sixteen R_lim. Extraction renumbers the array's devices, so each R_lim's current is read from a copy of it in the bench (`benches/probe_save.inc`), driven through an ideal follower by the voltage across the drawn one; the copy draws nothing from the clamp. The lnpn base terminals are not used for the trigger, because on a fast edge they also carry each cell's drain-junction displacement current, which on the extracted array crossed 1 mA before the driver acted and read as a second firing. A firing is the trigger current rising through 1 mA from the off state; it is off again only below 10 uA, so a dip within one firing is not counted twice. rlim_ma_um is the largest current through any R_lim divided by its width.
 
 ## Mismatch
 

@@ -95,3 +95,23 @@ The process specification (section 2.4) rates 3.3 V on the gate of the thick-oxi
 ## Timestep too small while the pad floated
 
 The first CI run of the finished circuit stopped hbm_repeat at fast_hot with 'timestep too small' in one lnpn, 28 ms after the second zap, while the floating pad decayed through 0.23 V and the idle driver's subthreshold currents were shifting; the same bench had completed before the last change to the en_n stack. The maximum step there was 1 ms. With 100 us in hbm_repeat and hbm_rearm, both complete at the three corners and the four crossings, with figures within 1 mV of the earlier runs, and each takes about 6 s.
+
+## R_lim probes lost in extraction
+
+The benches read each R_lim's current from the device inside the array (@n.xdut.xarr.xrlim0.nr1[ibody]), but the extracted netlist renumbers its devices, so those probes would find nothing once the array is drawn. Each bench now drives a copy of R_lim with the voltage across the drawn one through an ideal follower and reads the copy's current (`benches/probe_save.inc`, typed out by `scripts/gen_netlists.py`). At typ on the schematic the copies give 0.83 mA/um for the worst limit, against 0.81 mA/um for the 520 mA trigger peak shared evenly by sixteen 40 um limits.
+
+## Block benches that read the wrong load
+
+The first driver bench loaded trig with the array's schematic with its drain grounded, so the trigger current ran into the cells' source and drain junctions alone. The kit's junction model carries 14 mA a cell only at about 4 V, and the bench read 227 mA at typ, while the driver delivers about 0.55 A in the tlp bench. The load is now sixteen R_lim into the lnpn bases with the drains on a 3.3 V bench rail, below the avalanche onset (`benches/trig_load.inc`), which reads 496 to 737 mA. The first detector bench took its on-time from trig above half the supply, which this load never reaches at slow_cold (0 us); it now takes the on-time from the trigger current, as the hbm bench does. With this load the detector bench stopped at fast_hot with 'timestep too small' in one lnpn at the trigger's release; its maximum step went from 10 ns to 2 ns.
+
+## A second firing on the extracted clamp
+
+The first signoff run on the extracted blocks counted two firings in hbm_powered at every corner. The trigger current was then the sum of the lnpn base currents, and on a fast edge those also carry each cell's drain-junction displacement current: it crossed 1 mA at 1.9 ns, fell below 10 uA for 45 ps and rose again as the driver took over. On the schematic the driver acted before that current reached 1 mA. The trigger current is now the sum of the currents through the sixteen R_lim, which the driver alone supplies; hbm_powered at typ reads one firing again.
+
+## Overshoot stopped on the extracted clamp
+
+The same run stopped overshoot at typ with 'timestep too small' in one lnpn 1.5 us after the overshoot, as the trigger released. A maximum step of 5 ns carried it but took about fifteen minutes. Breakpoints every 5 ns from the overshoot to 4 us after it (`benches/overshoot_guide.inc`), with 20 ns elsewhere, carry it in 95 s, with one firing and release in 1.35 us.
+
+## The first planted layout faults were caught before any row
+
+A layout fault must fail a row of the specification. Leaving the digisub marker out of the array cell, or bringing two supply straps closer, shorted ports to the substrate or to each other; LVS fails and the extracted netlist cannot be simulated, so no row is judged. Leaving one limit off the trigger tree keeps the netlist simulable, but array_on_voltage then falls by 0.02 V, because fifteen cells share the same trigger. The row array_uniform (least over most cell current at 1.33 A) was added with the fault, since the substrate trigger exists to turn on every cell, and it reads 4e-8 with the fault and 1.0 without.
