@@ -246,6 +246,34 @@ hbm_powered with en_n held high at 250 V and 500 V gave no figure at any crossin
 
 At ss, 3.0 V, 70 C the powered takeover (3.84 ns) is 0.24 ns later than the time at which the pad would pass 6.0 V with the clamp off; as at slow_cold the takeover is gradual and the pad stays at 5.22 V.
 
+### Crossings on the extracted blocks
+
+The same four crossings were run once more, outside CI, on the extracted blocks with the estimated wiring resistance at commit d0c9eda: every bench of `make crossings` at every crossing, as `signoff sim crossings/rail_clamp_crossings.toml BENCH --corner CROSSING --samples 0`, six at a time. Every figure meets its limit except the rows that do not apply or stay pending (the stretch goal, the 20 nA standby limit at typ alone, and the weak zaps with en_n held high). The drawn blocks and the wiring raise the unpowered peak by 0.21 to 0.24 V and the TLP figure by 0.21 to 0.25 V against the schematic table above; the holds move by less than 0.05 us.
+
+| bench, figure | ss, 3.0 V, 70 C, wcs | ff, 3.0 V, 70 C, bcs | ff, 3.6 V, 70 C, wcs | ss, 3.0 V, 0 C, bcs |
+|---|---|---|---|---|
+| hbm vpeak_v | 5.74 | 5.10 | 5.18 | 5.61 |
+| hbm trigger_hold_us | 1.82 | 1.34 | 1.87 | 1.26 |
+| hbm rlim_ma_um | 0.71 | 0.89 | 0.87 | 0.76 |
+| hbm at 250 V to 1 kV, vpeak_v | 4.33 | 3.69 | 3.75 | 4.11 |
+| hbm_powered vpeak_v | 5.41 | 4.84 | 5.14 | 5.27 |
+| hbm_powered trigger_hold_us | 1.77 | 1.32 | 1.77 | 1.25 |
+| hbm_powered firings | 1 | 1 | 1 | 1 |
+| hbm_powered at 250 V to 1 kV, vpeak_v | 4.52 | 4.36 | 4.88 | 4.54 |
+| hbm_powered, en_n high, vpeak_v | 5.42 | 5.08 | 5.50 | 5.49 |
+| hbm_en, hbm_en_high, hbm_rearm, hbm_repeat vpeak_v | 5.75 | 5.10 | 5.18 | 5.61 |
+| hbm_repeat trigger_hold_us | 1.82 | 1.34 | 1.87 | 1.26 |
+| ramp icell_peak_ua (10 us / 5 us) | 12.6 / 26.1 | 11.7 / 24.7 | 12.8 / 26.9 | 12.2 / 25.2 |
+| power_cycle firings (off 1, 5, 20 us) | 0 | 0 | 0 | 0 |
+| overshoot recover_us | 1.66 | 1.14 | 1.64 | 1.10 |
+| overshoot firings, en_n low / high | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 |
+| live trigger_end_us | 2.06 | 1.48 | 1.94 | 1.44 |
+| live_ilim trigger_end_us (worst limit), firings | 2.33, 1 | 1.65, 1 | 2.35, 1 | 1.93, 1 |
+| standby idd_na (en_n high within 0.01 nA) | 5.0 | 32.3 | 42.0 | 2.9 |
+| tlp vpad_v | 5.86 | 5.26 | 5.34 | 5.74 |
+
+With en_n held high, the 250 V and 500 V zaps again gave no figure at any crossing; at 1 kV the clamp fired and held at ss, 3.0 V, 70 C (5.21 V) and ff with wcs passives (5.37 V), and ngspice stopped with 'timestep too small' at the other two. The extracted standby is lower than the schematic's at the fast crossings (42.0 against 51.5 nA); the extracted devices carry Magic's junction areas finger by finger instead of the schematic's estimates, which is the likely cause; it was not traced further.
+
 ## Idle state at low VDD
 
 Each node the repairs added has a defined idle state while VDD is still low: e and o sit on their resistors to VSS, n1 follows vres through the reset PMOS, lk decays through R_lk, and an open en_n is held by its half latch. The runs that judge it are ramp (10 us), ramp at 5 us, and power_cycle (3.6 V to 0 in 10 us, off for 1, 5 or 20 us, back in 10 us), each at every crossing in the run above. At ff with wcs passives and 70 C, the crossing where the first cut failed, none fires; the 5 us ramp draws 26.3 uA and the 10 us ramp 12.1 uA. power_cycle's peak current is that of its first power-up at every crossing (12.1 uA there), so the second ramp, with the reservoir and lockout partly charged, draws less. power_cycle is a crossings-only bench, held by rows in the crossings configuration.
