@@ -248,7 +248,7 @@ At ss, 3.0 V, 70 C the powered takeover (3.84 ns) is 0.24 ns later than the time
 
 ### Crossings on the extracted blocks
 
-The same four crossings were run once more, outside CI, on the extracted blocks with the estimated wiring resistance at commit d0c9eda: every bench of `make crossings` at every crossing, as `signoff sim crossings/rail_clamp_crossings.toml BENCH --corner CROSSING --samples 0`, six at a time. Every figure meets its limit except the rows that do not apply or stay pending (the stretch goal, the 20 nA standby limit at typ alone, and the weak zaps with en_n held high). The drawn blocks and the wiring raise the unpowered peak by 0.21 to 0.24 V and the TLP figure by 0.21 to 0.25 V against the schematic table above; the holds move by less than 0.05 us.
+The same four crossings were run once more, outside CI, on the extracted blocks with the estimated wiring resistance, on the circuit committed as d0c9eda: every bench of `make crossings` at every crossing, as `signoff sim crossings/rail_clamp_crossings.toml BENCH --corner CROSSING --samples 0`, six at a time. Every figure meets its limit except the rows that do not apply or stay pending (the stretch goal, the 20 nA standby limit at typ alone, and the weak zaps with en_n held high). The drawn blocks and the wiring raise the unpowered peak by 0.21 to 0.24 V and the TLP figure by 0.21 to 0.25 V against the schematic table above; the holds move by less than 0.05 us.
 
 | bench, figure | ss, 3.0 V, 70 C, wcs | ff, 3.0 V, 70 C, bcs | ff, 3.6 V, 70 C, wcs | ss, 3.0 V, 0 C, bcs |
 |---|---|---|---|---|
