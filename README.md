@@ -20,46 +20,57 @@ An edge detector (tau_e = 50 ns) sets the timer on every fast edge, whatever the
 
 ## Results
 
-Figures from `signoff run signoff/rail_clamp.toml`, the run that CI makes (here the CI run at commit c4ff344, which gave the same figures as the one at ff03a48), on the schematic with estimated wire loads; nothing is drawn yet. Every figure that involves a cell in snapback (every HBM, TLP, overshoot and live figure) is model-dependent. The worst corner is named; "10 seeds" is the mismatch run at typ. The pad is the bench's vpad, 0.5 ohm of rail before the clamp's pins.
+Figures from `signoff run` on every configuration in `signoff/`, the run that CI makes (here the CI run on a clean clone at commit 487bb7d), on the extracted netlists of the three drawn blocks, with the wiring resistance estimated by hand at the top level. Every figure that involves a cell in snapback (every HBM, TLP, overshoot and live figure, and the array's own rows) is model-dependent. The worst corner is named; "10 seeds" is the mismatch run at typ. The pad is the bench's vpad, 0.5 ohm of rail before the clamp's pins.
 
-| row | limit | worst figure | where |
+| row | limit | worst figure, extracted | where |
 |---|---|---|---|
-| HBM peak, VDD to VSS at the pad | < 6.0 V | 5.44 V | slow_cold (typ 5.08 V, fast_hot 4.87 V) |
-| HBM peak over mismatch | < 6.0 V | 5.10 V | 10 seeds |
-| trigger hold | >= 1.0 us | 1.35 us | fast_hot (typ 1.56 us) |
+| HBM peak, VDD to VSS at the pad | < 6.0 V | 5.65 V | slow_cold (typ 5.30 V, fast_hot 5.10 V) |
+| HBM peak over mismatch | < 6.0 V | 5.30 V | 10 seeds |
+| trigger hold | >= 1.0 us | 1.34 us | fast_hot (typ 1.55 us) |
 | trigger hold over mismatch | >= 1.0 us | 1.55 us | 10 seeds |
-| trigger end | <= 10 us | 1.84 us | slow_cold |
-| supply ramp (10 us), clamp-cell current | < 100 uA | 12.6 uA | slow_cold |
-| supply ramp over mismatch | < 100 uA | 11.8 uA | 10 seeds |
+| trigger end | <= 10 us | 1.81 us | slow_cold |
+| supply ramp (10 us), clamp-cell current | < 100 uA | 13.5 uA | slow_cold |
+| supply ramp over mismatch | < 100 uA | 12.6 uA | 10 seeds |
 | overshoot recovery | <= 5 us | 1.59 us | slow_cold (the clamp fires once and releases) |
 | overshoot, current at the end | <= 1 uA | 0.10 uA | fast_hot |
-| standby, 3.3 V, 27 C, typ | < 20 nA | 3.9 nA | typ |
-| standby, 3.6 V, 70 C, fast | < 100 nA | 51 nA | fast_hot |
-| TLP 1.33 A, pad voltage (function_typ) | < 6.0 V | 5.23 V | typ |
-| TLP 1.33 A at every corner (function) | < 6.0 V | 5.57 V | slow_cold |
+| standby, 3.3 V, 27 C, typ | < 20 nA | 3.8 nA | typ |
+| standby, 3.6 V, 70 C, fast | < 100 nA | 42 nA | fast_hot |
+| TLP 1.33 A, pad voltage (function_typ) | < 6.0 V | 5.45 V | typ |
+| TLP 1.33 A at every corner (function) | < 6.0 V | 5.79 V | slow_cold |
 | model agreement | < 10 % | not built | |
-| stretch: HBM peak | < 5.0 V | 5.44 V, unmet | slow_cold (met at fast_hot, 4.87 V) |
-| powered zap: peak (project) | < 6.0 V | 5.21 V | fast_hot; t_clamp 2.36 to 3.68 ns |
+| stretch: HBM peak | < 5.0 V | 5.65 V, unmet | slow_cold (5.10 V at fast_hot) |
+| powered zap: peak (project) | < 6.0 V | 5.31 V | slow_cold; t_clamp 2.35 to 4.38 ns |
 | powered zap: hold, end, current after 15 us, firings (project) | >= 1 us, <= 10 us, <= 1 uA, 1 | 1.30 us, 1.73 us, 0.11 uA, 1 | fast_hot, slow_cold, fast_hot, every corner |
-| powered zap: worst R_lim current density (project) | <= 1.2 mA/um | 0.93 mA/um | fast_hot |
-| weak zaps of 250 V, 500 V, 1 kV, unpowered / powered (project) | < 6.0 V | 4.00 V / 4.94 V | slow_cold / fast_hot, 1 kV |
-| three zaps 100 ms apart, pad floating: peak, hold (project) | < 6.0 V, >= 1 us | 5.45 V, 1.34 us | slow_cold, fast_hot |
-| en_n held at 3.3 V, unpowered: peak, hold, worst cell (project) | < 6.0 V, >= 1 us, <= 600 mA | 5.44 V, 1.35 us, 48 mA | slow_cold, fast_hot, slow_cold |
-| en_n held at vdd, powered 2 kV zap: peak, hold, firings (project) | < 6.0 V, >= 1 us, 1 | 5.69 V, 1.30 us, 1 | fast_hot |
-| en_n held at vdd, powered 250 V to 1 kV zaps (project) | < 6.0 V | unmet: the CI run has no value (the clamp does not take over); the bench table of `signoff sim ... hbm_powered --at en_high=1` at commit 9f04312 shows 6.25 V at 500 V | fast_hot; pending, design review P7 |
+| powered zap: worst R_lim current density (project) | <= 1.2 mA/um | 0.91 mA/um | fast_hot |
+| weak zaps of 250 V, 500 V, 1 kV, unpowered / powered (project) | < 6.0 V | 4.16 V / 4.95 V | slow_cold / fast_hot, 1 kV |
+| three zaps 100 ms apart, pad floating: peak, hold (project) | < 6.0 V, >= 1 us | 5.66 V, 1.34 us | slow_cold, fast_hot |
+| en_n held at 3.3 V, unpowered: peak, hold, worst cell (project) | < 6.0 V, >= 1 us, <= 600 mA | 5.65 V, 1.35 us, 47 mA | slow_cold, fast_hot, slow_cold |
+| en_n held at vdd, powered 2 kV zap: peak, hold, firings (project) | < 6.0 V, >= 1 us, 1 | 5.67 V, 1.29 us, 1 | fast_hot |
+| en_n held at vdd, powered 250 V to 1 kV zaps (project) | < 6.0 V | unmet: the CI run has no value at 250 V and 500 V (the clamp does not take over); on the schematic, `signoff sim ... hbm_powered --at en_high=1` at commit 9f04312 showed 6.25 V at 500 V | fast_hot; pending, design review P7 |
 | overshoot with en_n held high: firings (project) | 0 | 0 | every corner |
 | test raised with en_n held high: firings (project) | 0 | 0 | every corner |
 | overshoot, live, live_ilim: firings (project) | overshoot <= 1; live, live_ilim exactly 1 | 1 | every corner |
-| supply ramp in 5 us, current and firings (project) | < 100 uA, 0 | 25.7 uA, 0 | slow_cold; 10 seeds 24.4 uA |
-| standby with en_n held high, VDD plus pin (project) | < 100 nA | 51 nA | fast_hot |
-| hbm worst R_lim current density (project) | <= 1.2 mA/um | 0.87 mA/um | fast_hot |
-| hbm with en_n driven from the pad (project) | < 6.0 V | 5.44 V | slow_cold |
-| live rail, current 15 us after test, trigger end (project) | <= 1 uA, <= 10 us | 0.11 uA, 1.97 us | fast_hot, slow_cold |
-| second zap 100 ms after a first, 1 Mohm board load (project) | < 6.0 V | 5.44 V | slow_cold |
-| test at 2.0 V from a 1, 10, 100 mA supply (project) | <= 1 uA, <= 10 us | 0.082 uA, 2.57 us | fast_hot, slow_cold |
+| supply ramp in 5 us, current and firings (project) | < 100 uA, 0 | 27.4 uA, 0 | slow_cold; 10 seeds 26.1 uA |
+| standby with en_n held high, VDD plus pin (project) | < 100 nA | 42 nA | fast_hot |
+| hbm worst R_lim current density (project) | <= 1.2 mA/um | 0.89 mA/um | fast_hot |
+| hbm with en_n driven from the pad (project) | < 6.0 V | 5.65 V | slow_cold |
+| live rail, current 15 us after test, trigger end (project) | <= 1 uA, <= 10 us | 0.11 uA, 2.00 us | fast_hot, slow_cold |
+| second zap 100 ms after a first, 1 Mohm board load (project) | < 6.0 V | 5.65 V | slow_cold |
+| test at 2.0 V from a 1, 10, 100 mA supply (project) | <= 1 uA, <= 10 us | 0.085 uA, 2.59 us | fast_hot, slow_cold |
 | cell holding voltage at 70 C (project) | > 3.6 V | 5.84 V | every corner |
 
-The four crossings of the specification's ranges (`make crossings`, outside CI) and the model sensitivity (`make sensitivity`, outside CI) are in the design notes, each naming its run. In brief: at the crossings every figure meets its limit (worst hbm 5.51 V at ss, 3.0 V, 70 C; shortest hold 1.25 us at ss, 0 C). If the lnpn gain were 0.5 instead of 1, the hbm peak would be 6.16 V and the TLP figure 6.27 V at slow_cold, both over the limit; at a gain of 2 or 4 every row holds and the live rail does not latch; ten and a hundred times the on-resistance raise the hbm peak to 5.47 V and 5.70 V.
+Each drawn block also has rows of its own, judged on its extracted netlist alone in the same CI run; DRC and LVS pass in each, and the own rule check counts no LU.b or wide-metal spacing violation in any block.
+
+| block row (project) | limit | extracted, over the three corners |
+|---|---|---|
+| rc_detector on-time from a 2 ns edge to 5 V | 1.0 to 4.0 us | 1.84 to 2.55 us |
+| trigger_driver trigger current into sixteen R_lim at 5 V | >= 450 mA | 496 mA (slow_cold) to 737 mA |
+| clamp_array on-voltage, 1.33 A with 450 mA of trigger | <= 5.33 V | 5.13 V (slow_cold) |
+| clamp_array least over most cell current | >= 0.8 | 1.0 |
+
+Against the schematic, the drawn blocks and the wiring raise the HBM peak by 0.21 V (5.44 to 5.65 V at slow_cold) and the TLP figure by 0.22 V. At typ, the extracted detector and array with the driver still schematic and no wiring resistance gave 5.15 V against 5.08 V (a signoff sim of hbm made while drawing), so most of the rise comes with the estimated wiring: 0.14 ohm in the array's supply and 0.29 ohm in the trigger path.
+
+The four crossings of the specification's ranges (`make crossings`, outside CI) and the model sensitivity (`make sensitivity`, outside CI) are in the design notes, each naming its run. In brief: on the extracted blocks every figure meets its limit at the crossings (worst hbm 5.74 V and TLP 5.86 V at ss, 3.0 V, 70 C; shortest hold 1.25 us at ss, 0 C). On the schematic, before the blocks were drawn: if the lnpn gain were 0.5 instead of 1, the hbm peak would be 6.16 V and the TLP figure 6.27 V at slow_cold, both over the limit; at a gain of 2 or 4 every row holds and the live rail does not latch; ten and a hundred times the on-resistance raise the hbm peak to 5.47 V and 5.70 V.
 
 The single-cell bench gives these lnpn figures (`signoff sim signoff/rail_clamp.toml lnpn_cell --corner typ`). No stored source gives TLP figures of a comparable 3.3 V device, so the kit's BVDSS is the only cited cross-check:
 
@@ -94,7 +105,7 @@ make hbm     # the HBM bench at the typical corner
 make test    # signoff run on every configuration in signoff/, then the measurement tests
 ```
 
-`make test` is what `.ci/run` calls; on a clean clone with an empty HOME it took 1 min 43 s of wall time on 8 cores (at commit c4ff344). Both need the project's tools: ngspice 45, Magic 8.3, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command, which runs the benches at every corner and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make test` prints. Outside CI, `make crossings` runs every bench at the four crossings of the specification's ranges, `make sensitivity` runs hbm, hbm_powered, tlp, lnpn_cell and live on copies of the lnpn model with its gain or on-resistance changed (written into `build/sensitivity/`, the model file untouched), `make windows` reruns the leakage window `make plots` redraws `doc/hbm_trigger.png` and `make layout-plot` redraws `doc/layout.png`. `make test` draws the three blocks (`make layout`) before it signs them off; the layout scripts need Magic and the kit's Magic technology, and `scripts/kit_layers.py` and the rule check need Python's klayout module.
+`make test` is what `.ci/run` calls; on a clean clone with an empty HOME it took 12 min 35 s of wall time on 8 cores (at commit 487bb7d). Both need the project's tools: ngspice 45, Magic 8.3, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command, which runs the benches at every corner and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make test` prints. Outside CI, `make crossings` runs every bench at the four crossings of the specification's ranges, `make sensitivity` runs hbm, hbm_powered, tlp, lnpn_cell and live on copies of the lnpn model with its gain or on-resistance changed (written into `build/sensitivity/`, the model file untouched), `make windows` reruns the leakage window, `make plots` redraws `doc/hbm_trigger.png` and `make layout-plot` redraws `doc/layout.png`. `make test` draws the three blocks (`make layout`) before it signs them off; the layout scripts need Magic and the kit's Magic technology, and `scripts/kit_layers.py` and the rule check need Python's klayout module.
 
 ## Files
 

@@ -200,7 +200,7 @@ At fast_hot the array leaks about 22 nA and inv3's PMOS about 25 nA, most of it 
 
 ## Simulation
 
-Every run except standby sets gmin to 1e-10 S and rshunt to 1e12 ohm. Without them, the avalanche generator stopped the transient with 'timestep too small' as the trigger released (gmin), and once in live_ilim at the ss with bcs crossing (rshunt). live, live_ilim and overshoot keep the step at or below 20 ns, and hbm_rearm and hbm_repeat place breakpoints every 20 ns for 5 us after each zap (`benches/step_guide.inc`) and keep the step at or below 100 us while the pad floats between zaps; with larger steps the sharper release of the repaired driver stopped those runs at random points (doc/failures.md). The added conductance is far below the currents those benches judge. standby keeps the defaults, because 1e-10 S across a 3.6 V junction is already 0.36 nA. The runs take 1 to 60 s each on one thread; hbm_powered with its sweeps is the longest bench.
+Every run except standby sets gmin to 1e-10 S and rshunt to 1e12 ohm. Without them, the avalanche generator stopped the transient with 'timestep too small' as the trigger released (gmin), and once in live_ilim at the ss with bcs crossing (rshunt). live, live_ilim and overshoot keep the step at or below 20 ns, and hbm_rearm and hbm_repeat place breakpoints every 20 ns for 5 us after each zap (`benches/step_guide.inc`) and keep the step at or below 100 us while the pad floats between zaps; with larger steps the sharper release of the repaired driver stopped those runs at random points (doc/failures.md). The added conductance is far below the currents those benches judge. standby keeps the defaults, because 1e-10 S across a 3.6 V junction is already 0.36 nA. On the schematic the runs took 1 to 60 s each on one thread; on the extracted blocks they take longer (overshoot about 95 s), and the spec check of `signoff/rail_clamp.toml` took 714 s of the 12 min 35 s CI run at commit 487bb7d. hbm_powered with its sweeps is the longest bench.
 
 ## Crossings
 
