@@ -14,7 +14,7 @@ BLOCKS := rc_detector trigger_driver clamp_array
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-layout: $(BLOCKS:%=build/layout/%.gds)
+layout: $(BLOCKS:%=build/layout/%.gds) build/layout/rail_clamp.gds build/layout/rail_clamp.lef
 
 # Each script runs in a folder of its own, where Magic leaves the generated
 # device cells, and writes BLOCK.gds there.
@@ -24,6 +24,19 @@ build/layout/%.gds: layout/%.tcl
 	test -s build/layout/$*/$*.gds
 	$(PYTHON_EXE) scripts/kit_layers.py build/layout/$*/$*.gds
 	cp build/layout/$*/$*.gds $@
+
+# The macro reads the three written leaves as they are and draws only the
+# wiring between them and the pins.
+build/layout/rail_clamp.gds: layout/rail_clamp.tcl $(BLOCKS:%=build/layout/%.gds)
+	rm -rf build/layout/rail_clamp && mkdir -p build/layout/rail_clamp
+	cd build/layout/rail_clamp && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../$< </dev/null
+	test -s build/layout/rail_clamp/rail_clamp.gds
+	$(PYTHON_EXE) scripts/kit_layers.py build/layout/rail_clamp/rail_clamp.gds
+	cp build/layout/rail_clamp/rail_clamp.gds $@
+	cp build/layout/rail_clamp/rail_clamp.lef build/layout/rail_clamp.lef
+
+build/layout/rail_clamp.lef: build/layout/rail_clamp.gds
+	test -s $@
 
 # Main job: the HBM bench at the typical corner
 hbm: setup layout

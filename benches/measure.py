@@ -482,6 +482,10 @@ def measure_tlp(table, notes=None):
     return figures
 
 
+def measure_macro_tlp(table, notes=None):
+    return pad_figures(table)
+
+
 def measure_detector_ontime(table, notes=None):
     # From the supply edge until the trigger current falls back below 10 uA
     t = column(table, "time")
@@ -587,6 +591,7 @@ BENCHES = {
     "live": measure_live,
     "standby": measure_standby,
     "tlp": measure_tlp,
+    "macro_tlp": measure_macro_tlp,
     "lnpn_cell": measure_lnpn_cell,
     "hbm_rearm": measure_hbm_rearm,
     "live_ilim": measure_live,

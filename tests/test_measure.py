@@ -537,6 +537,27 @@ def test_tlp_without_a_budget_node_fails(missing, tmp_path, capsys):
     assert code != 0 and not figures and missing in err
 
 
+def test_macro_tlp_reads_the_pad_alone(tmp_path, capsys):
+    t = np.arange(0, 301, 3) * NS
+    columns = {
+        "time": t,
+        "vsrc": piecewise(t, (0.0, 0.0), (10 * NS, 0.0), (20 * NS, 72.0), (110 * NS, 72.0), (120 * NS, 0.0),
+                          (300 * NS, 0.0)),
+        "vpad": piecewise(t, (0.0, 0.0), (20 * NS, 4.0), (150 * NS, 5.3), (300 * NS, 0.0)),
+        "ivdd": piecewise(t, (0.0, 0.0), (20 * NS, 1.0), (150 * NS, 1.26), (300 * NS, 0.0)),
+    }
+    figures = measure_columns("macro_tlp", columns, tmp_path, capsys)
+    assert list(figures) == ["vpad_v", "i_a"]
+    assert figures["vpad_v"] == pytest.approx(4.75, abs=1e-6)
+    assert figures["i_a"] == pytest.approx(1.15, abs=1e-6)
+    for missing in ["vpad", "vsrc", "ivdd"]:
+        code, figures, err = run("macro_tlp", write_table(tmp_path / "bad.dat", without(columns, missing)), capsys)
+        assert code != 0 and not figures and missing in err
+    late = dict(columns, vsrc=piecewise(t, (0.0, 0.0), (250 * NS, 0.0), (260 * NS, 72.0), (300 * NS, 72.0)))
+    code, figures, err = run("macro_tlp", write_table(tmp_path / "late.dat", late), capsys)
+    assert code != 0 and not figures
+
+
 # BLOCK BENCHES
 
 def detector_columns(t, fire, release):
