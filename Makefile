@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-netlists:
+netlists: build/layout/rail_clamp.gds
 	$(PYTHON) scripts/gen_netlists.py
 
 # Drawn blocks: one Magic script each, written into build/layout

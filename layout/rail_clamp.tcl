@@ -107,7 +107,8 @@ foreach strap $vss_straps {
 # TopMetal1 and TopMetal2 in parallel under the array from the driver's trig
 # bus to a TopMetal1 column, which rises at the array's centre into the bottom
 # pad of the trigger trunk. The band keeps 1.7 um of TopMetal1 from the
-# array's feet and 5.1 um of TopMetal2 from its lowest strap.
+# array's feet and 5.1 um of TopMetal2 from its lowest strap, which the
+# kit's wide-metal rule asks for.
 set column {84.7 96.7}
 set trunk_pad_top [expr {$array_y - 45.6 + 1.0}]
 set band_tm1_top [expr {$array_bottom - 1.7}]
@@ -120,11 +121,21 @@ rect metal6 $driver_x 0 [expr {$driver_x + 10.0}] 5.0
 rect metal7 $c1 0 $band_tm2_end $band_tm2_top
 rect via6 $c1 0 $band_tm2_end $band_tm1_top
 
+# A TopMetal2 strip 2 um under the driver's VDD plates doubles its trig bus,
+# which carries the whole trigger current to the band at its left end.
+set bus_end [expr {$driver_x + 68.68}]
+rect metal7 $band_tm2_end 0 $bus_end 4.835
+rect via6 $band_tm2_end 0 $bus_end 4.835
+
 # DRIVER SUPPLY
-# Two VDD straps cross the gap into the driver's TopMetal2 plate. The lowest
-# VSS strap runs into the gap and drops to Metal2 onto the driver's VSS spine,
-# and on to a Metal2 and Metal3 line along the bottom edge to the detector.
-foreach strap [lrange $vdd_straps 0 1] {
+# Every VDD strap crosses the gap into the driver's first TopMetal2 plate,
+# which goes on over the upper half of the driver, free of top metal, to the
+# top strap. The lowest VSS strap runs into the gap and drops to Metal2 onto
+# the driver's VSS spine, and on to a Metal2 and Metal3 line along the bottom
+# edge to the detector.
+set plate_top [lindex $vdd_straps end 0]
+rect metal7 $driver_x 87.0 [expr {$driver_x + 27.0}] $plate_top
+foreach strap [lrange $vdd_straps 0 2] {
     lassign $strap y1 y2
     rect metal7 $array_right $y1 [expr {$driver_x + 1.0}] $y2
 }
@@ -148,13 +159,22 @@ rect metal3 $stack_x1 0.5 [expr {$detector_left + 1.0}] 4.0
 
 # DETECTOR SUPPLY
 # The top VDD strap runs over the driver to the detector's TopMetal1 strap at
-# its far top corner.
+# its far top corner, and drops through its own stack onto the detector's
+# Metal3 VDD band beside it, where the band is free of Metal4 and Metal5.
 lassign [lindex $vdd_straps end] y1 y2
 set tm1_strap [list [expr {$detector_right - 8.0}] [expr {$detector_right - 4.0}]]
 lassign $tm1_strap t1 t2
+set drop [list [expr {$detector_right - 32.0}] [expr {$detector_right - 12.0}]]
+lassign $drop d1 d2
 rect metal7 $array_right $y1 [expr {$t2 + 0.5}] $y2
-rect metal6 [expr {$t1 - 8.0}] $y1 $t2 $y2
-rect via6 [expr {$t1 - 8.0}] $y1 $t2 $y2
+rect metal6 $d1 $y1 $t2 $y2
+rect via6 $d1 $y1 $t2 $y2
+rect via5 [expr {$d1 + 0.5}] 167.0 [expr {$d2 - 0.5}] 168.9
+foreach n {4 3} {
+    rect metal$n $d1 166.6 $d2 169.5
+    rect via$n [expr {$d1 + 0.5}] 166.9 [expr {$d2 - 0.5}] 169.2
+}
+rect metal5 $d1 166.6 $d2 169.5
 
 # DETECTOR TO DRIVER
 # Metal4 tracks in the gaps, Metal3 stubs onto the pin lines, Metal5 over the
