@@ -8,6 +8,8 @@ import sys
 
 import klayout.db as db
 
+import layout_rules
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DEFAULT_GDS = ROOT / "build/layout/rail_clamp.gds"
 
@@ -49,18 +51,10 @@ class Drawing:
 
 
 def load(path):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise WiringError(f"{path}: no such GDS")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise WiringError(f"{path}: unreadable GDS ({str(error).splitlines()[0]})") from error
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise WiringError(f"{path}: {len(tops)} top cells, one expected")
-    return Drawing(layout, tops[0])
+        return Drawing(*layout_rules.read(path))
+    except layout_rules.RuleError as error:
+        raise WiringError(str(error)) from error
 
 
 def scaled(factor, copies):

@@ -8,6 +8,7 @@ db = pytest.importorskip("klayout.db", reason="the klayout module is needed to b
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
 import layout_rules  # noqa: E402
+from layouts import gds  # noqa: E402
 
 ACTIV = (1, 0)
 PSD = (14, 0)
@@ -19,19 +20,6 @@ TOPMETAL2 = (134, 0)
 
 
 # HELPERS
-
-def gds(tmp_path, shapes, name="block"):
-    """shapes: (layer, x1, y1, x2, y2) in um, inserted in the order given."""
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell(name)
-    for (layer, datatype), x1, y1, x2, y2 in shapes:
-        index = layout.layer(layer, datatype)
-        top.shapes(index).insert(db.DBox(x1, y1, x2, y2))
-    path = tmp_path / f"{name}.gds"
-    layout.write(str(path))
-    return path
-
 
 def tie(x, y):
     return [(ACTIV, x, y, x + 2, y + 2), (PSD, x - 0.2, y - 0.2, x + 2.2, y + 2.2)]

@@ -473,16 +473,20 @@ def test_power_cycle_figures(tmp_path, capsys):
     assert code != 0 and not figures and "itrig" in err
 
 
-def test_tlp_window_from_half_rise(tmp_path, capsys):
+def tlp_pulse_columns():
     t = np.arange(0, 301, 3) * NS
-    columns = {
+    return {
         "time": t,
         "vsrc": piecewise(t, (0.0, 0.0), (10 * NS, 0.0), (20 * NS, 72.0), (110 * NS, 72.0), (120 * NS, 0.0),
                           (300 * NS, 0.0)),
         "vpad": piecewise(t, (0.0, 0.0), (20 * NS, 4.0), (150 * NS, 5.3), (300 * NS, 0.0)),
         "ivdd": piecewise(t, (0.0, 0.0), (20 * NS, 1.0), (150 * NS, 1.26), (300 * NS, 0.0)),
     }
-    columns.update(tlp_budget_columns(t))
+
+
+def test_tlp_window_from_half_rise(tmp_path, capsys):
+    columns = tlp_pulse_columns()
+    columns.update(tlp_budget_columns(columns["time"]))
     figures = measure_columns("tlp", columns, tmp_path, capsys)
     assert figures["vpad_v"] == pytest.approx(4.75, abs=1e-6)
     assert figures["i_a"] == pytest.approx(1.15, abs=1e-6)
@@ -538,14 +542,8 @@ def test_tlp_without_a_budget_node_fails(missing, tmp_path, capsys):
 
 
 def test_macro_tlp_reads_the_pad_alone(tmp_path, capsys):
-    t = np.arange(0, 301, 3) * NS
-    columns = {
-        "time": t,
-        "vsrc": piecewise(t, (0.0, 0.0), (10 * NS, 0.0), (20 * NS, 72.0), (110 * NS, 72.0), (120 * NS, 0.0),
-                          (300 * NS, 0.0)),
-        "vpad": piecewise(t, (0.0, 0.0), (20 * NS, 4.0), (150 * NS, 5.3), (300 * NS, 0.0)),
-        "ivdd": piecewise(t, (0.0, 0.0), (20 * NS, 1.0), (150 * NS, 1.26), (300 * NS, 0.0)),
-    }
+    columns = tlp_pulse_columns()
+    t = columns["time"]
     figures = measure_columns("macro_tlp", columns, tmp_path, capsys)
     assert list(figures) == ["vpad_v", "i_a"]
     assert figures["vpad_v"] == pytest.approx(4.75, abs=1e-6)

@@ -8,24 +8,13 @@ db = pytest.importorskip("klayout.db", reason="the klayout module is needed to b
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
 import wiring  # noqa: E402
+from layouts import gds  # noqa: E402
 
 METAL2 = (10, 0)
 VIA1 = (19, 0)
 
 
 # HELPERS
-
-def gds(tmp_path, shapes, name="block"):
-    """shapes: (layer, x1, y1, x2, y2) in um."""
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell(name)
-    for (layer, datatype), x1, y1, x2, y2 in shapes:
-        top.shapes(layout.layer(layer, datatype)).insert(db.DBox(x1, y1, x2, y2))
-    path = tmp_path / f"{name}.gds"
-    layout.write(str(path))
-    return path
-
 
 def drawing(tmp_path, shapes):
     return wiring.load(gds(tmp_path, shapes))
