@@ -12,14 +12,14 @@ findings were rechecked against it.
 The first cut's own review then ran cases its benches never ran (V1 to V9),
 and a review of the revised detector plan found P1 to P6. The detector and
 driver were rebuilt for them; P7 and G1 were found while doing so. A review
-of the plan beyond the specification found B1 to B5; B3 and B5 are worked
-here, and B1, B2 and B4 belong to the macro and the pad cell, still to
-build. Figures in
+of the plan beyond the specification found B1 to B5; B3, B4 and B5 are
+worked here, and B1 and B2 belong to the pad cell, still to build. Figures in
 the last column come from the signoff run on the schematic at typ, slow_cold
 and fast_hot unless a crossing is named; those of B2, B3 and B5 and the
 figures of P7 come from the CI run on the extracted blocks with the
 estimated wiring, and from the crossings run on them that the design notes
-record. Every figure with a cell in
+record, and those of B4 from the CI run at 5c6851d with the wiring computed
+from the drawn macro. Every figure with a cell in
 snapback is model-dependent (lnpn, whose gain and on-resistance are not
 cited; the design notes give the sensitivity).
 
@@ -331,11 +331,15 @@ cited; the design notes give the sensitivity).
      - An extracted macro carries no wiring resistance, about 0.15 V
        optimistic at typ.
      - serious
-     - Planned for the macro: its own row says so, and the main
-       configuration keeps the leaves with the wiring computed from the
-       drawn macro.
-     - Not built yet; the top-level wiring is still the hand estimate of
-       the design notes.
+     - The macro's row ``macro_tlp`` says that it carries no wiring
+       resistance, and the main configuration keeps the three leaves with
+       the resistance of every supply and trigger path computed from the
+       drawn macro by ``scripts/wiring.py``, which every later bench uses.
+     - ``signoff/rail_clamp_macro.toml``, row ``macro_tlp``: 4.27 V at typ
+       on the extracted macro, 0.19 V under the 4.46 V of row
+       ``function_typ`` on the leaves with the computed wiring; every row
+       of ``signoff/rail_clamp.toml`` at every corner on that wiring
+       (hbm 4.59 V and tlp 4.78 V at slow_cold).
    * - B5
      - A level detector for P7 spreads by more than its 0.5 V window from
        ff, 70 C to ss, 0 C.

@@ -20,61 +20,61 @@ An edge detector (tau_e = 50 ns) sets the timer on every fast edge, whatever the
 
 ## Results
 
-Figures from `signoff run` on every configuration in `signoff/`, the run that CI makes (here the CI run on a clean clone at commit bd5740d, repeated figure for figure at 59a7b96 and 76da75a, whose figures equal those of `signoff run` of each configuration at c87413a; the commits between them change comments, documents and the Makefile's schedule, not the circuit), on the extracted netlists of the three drawn blocks, with the wiring resistance estimated by hand at the top level. Every figure that involves a cell in snapback (every HBM, TLP, overshoot and live figure, and the array's own rows) is model-dependent. The worst corner is named; "10 seeds" is the mismatch run at typ. The pad is the bench's vpad, 0.5 ohm of rail before the clamp's pins.
+Figures from `signoff run` on every configuration in `signoff/`, the run that CI makes (here the CI run on a clean clone at commit 5c6851d), on the extracted netlists of the three drawn leaves with the wiring resistance computed from the drawn macro at the top level. Every figure that involves a cell in snapback (every HBM, TLP, overshoot and live figure, and the array's own rows) is model-dependent. The worst corner is named; "10 seeds" is the mismatch run at typ. The pad is the bench's vpad, 0.5 ohm of rail before the clamp's pins.
 
 The specification's rows, every one of them met:
 
 | row | limit | worst figure, extracted | where |
 |---|---|---|---|
-| HBM peak, VDD to VSS at the pad (hbm_peak) | < 6.0 V | 4.60 V | slow_cold (typ 4.29 V, fast_hot 4.12 V) |
+| HBM peak, VDD to VSS at the pad (hbm_peak) | < 6.0 V | 4.59 V | slow_cold (typ 4.28 V, fast_hot 4.12 V) |
 | HBM peak over mismatch | < 6.0 V | 4.29 V | 10 seeds |
 | trigger hold | >= 1.0 us | 1.63 us | fast_hot (typ 1.96 us) |
 | trigger hold over mismatch | >= 1.0 us | 1.94 us | 10 seeds |
 | trigger end | <= 10 us | 2.60 us | slow_cold |
-| stretch: HBM peak | < 5.0 V | 4.60 V, met | slow_cold; 4.12 V at fast_hot |
-| supply ramp (10 us), clamp-cell current | < 100 uA | 13.8 uA | slow_cold |
+| stretch: HBM peak | < 5.0 V | 4.59 V, met | slow_cold; 4.12 V at fast_hot |
+| supply ramp (10 us), clamp-cell current | < 100 uA | 13.7 uA | slow_cold |
 | supply ramp over mismatch | < 100 uA | 12.9 uA | 10 seeds |
 | overshoot recovery | <= 5 us | 1.59 us | slow_cold (the clamp fires once and releases) |
 | overshoot, current at the end | <= 1 uA | 0.11 uA | fast_hot |
 | standby, 3.3 V, 27 C, typ | < 20 nA | 4.0 nA | typ |
 | standby, 3.6 V, 70 C, fast | < 100 nA | 57 nA | fast_hot |
-| TLP 1.33 A, pad voltage (function_typ) | < 6.0 V | 4.47 V | typ |
-| TLP 1.33 A at every corner (function) | < 6.0 V | 4.79 V | slow_cold |
-| model agreement, HBM peak of the real-number model against the transistors | < 10 % | 0.58 % | typ (model bench; the model's own peak 4.265 V under Icarus and Verilator alike) |
+| TLP 1.33 A, pad voltage (function_typ) | < 6.0 V | 4.46 V | typ |
+| TLP 1.33 A at every corner (function) | < 6.0 V | 4.78 V | slow_cold |
+| model agreement, HBM peak of the real-number model against the transistors | < 10 % | 0.61 % | typ (model bench; the model's own peak 4.258 V under Icarus and Verilator alike) |
 
 The project's own rows, in the same run; every one is met except the weak powered zaps with en_n held high, which stay in `signoff/pending`:
 
 | row (project) | limit | worst figure, extracted | where |
 |---|---|---|---|
-| powered zap: peak | < 6.0 V | 5.23 V | fast_hot; t_clamp 2.37 to 2.59 ns |
+| powered zap: peak | < 6.0 V | 5.25 V | fast_hot; t_clamp 2.38 to 2.61 ns |
 | powered zap: hold, end, current after 15 us, firings | >= 1 us, <= 10 us, <= 1 uA, 1 | 1.31 us, 1.84 us, 0.12 uA, 1 | fast_hot, slow_cold, fast_hot, every corner |
 | powered zap: worst R_lim current density | <= 1.2 mA/um | 0.91 mA/um | fast_hot |
-| weak zaps of 250 V, 500 V, 1 kV, unpowered / powered | < 6.0 V | 3.16 V / 4.96 V | slow_cold / fast_hot, 1 kV |
-| three zaps 100 ms apart, pad floating: peak, hold | < 6.0 V, >= 1 us | 4.61 V, 1.63 us | slow_cold, fast_hot |
-| en_n held at 3.3 V, unpowered: peak, hold, worst cell | < 6.0 V, >= 1 us, <= 600 mA | 4.60 V, 1.65 us, 39 mA | slow_cold, fast_hot, slow_cold |
-| en_n held at vdd, powered 2 kV zap: peak, hold, firings | < 6.0 V, >= 1 us, 1 | 5.69 V, 1.30 us, 1 | fast_hot |
-| en_n held at vdd, powered 250 V to 1 kV zaps | < 6.0 V | unmet: 6.02 V at 500 V (typ, no firing); three runs stop in ngspice with the pad already at 6.16 V (fast_hot, 500 V), 6.31 V (typ, 1 kV) and 6.52 V (fast_hot, 1 kV); 250 V peaks at 4.96 V | pending, design review P7; out of reach by analysis (design notes) |
+| weak zaps of 250 V, 500 V, 1 kV, unpowered / powered | < 6.0 V | 3.16 V / 4.97 V | slow_cold / fast_hot, 1 kV |
+| three zaps 100 ms apart, pad floating: peak, hold | < 6.0 V, >= 1 us | 4.60 V, 1.63 us | slow_cold, fast_hot |
+| en_n held at 3.3 V, unpowered: peak, hold, worst cell | < 6.0 V, >= 1 us, <= 600 mA | 4.59 V, 1.65 us, 39 mA | slow_cold, fast_hot, slow_cold |
+| en_n held at vdd, powered 2 kV zap: peak, hold, firings | < 6.0 V, >= 1 us, 1 | 5.72 V, 1.30 us, 1 | fast_hot |
+| en_n held at vdd, powered 250 V to 1 kV zaps | < 6.0 V | unmet: 6.02 V at 500 V (typ, no firing); three runs stop in ngspice with the pad already at 6.16 V (fast_hot, 500 V), 6.33 V (typ, 1 kV) and 6.50 V (fast_hot, 1 kV); 250 V peaks at 4.96 V | pending, design review P7; out of reach by analysis (design notes) |
 | overshoot with en_n held high: firings | 0 | 0 | every corner |
 | test raised with en_n held high: firings | 0 | 0 | every corner |
 | overshoot, live, live_ilim: firings | overshoot <= 1; live, live_ilim exactly 1 | 1 | every corner |
 | supply ramp in 5 us, current and firings | < 100 uA, 0 | 28.0 uA, 0 | slow_cold; 10 seeds 26.6 uA |
 | standby with en_n held high, VDD plus pin | < 100 nA | 57 nA | fast_hot |
 | hbm worst R_lim current density | <= 1.2 mA/um | 0.68 mA/um | fast_hot |
-| hbm with en_n driven from the pad | < 6.0 V | 4.60 V | slow_cold |
-| live rail, current 15 us after test, trigger end | <= 1 uA, <= 10 us | 0.12 uA, 2.01 us | fast_hot, slow_cold |
-| second zap 100 ms after a first, 1 Mohm board load | < 6.0 V | 4.60 V | slow_cold |
+| hbm with en_n driven from the pad | < 6.0 V | 4.59 V | slow_cold |
+| live rail, current 15 us after test, trigger end | <= 1 uA, <= 10 us | 0.12 uA, 2.02 us | fast_hot, slow_cold |
+| second zap 100 ms after a first, 1 Mohm board load | < 6.0 V | 4.59 V | slow_cold |
 | test at 2.0 V from a 1, 10, 100 mA supply | <= 1 uA, <= 10 us | 0.096 uA, 3.84 us | fast_hot, slow_cold |
 | cell holding voltage at 70 C | > 3.6 V | 5.84 V | every corner |
-| half the lateral gain: HBM peak (`signoff/rail_clamp_half_gain.toml`) | < 6.0 V | 5.35 V | ss, 3.0 V, 70 C, wcs (slow_cold 5.22 V) |
-| half the lateral gain: TLP at 1.33 A | < 6.0 V | 5.57 V | ss, 3.0 V, 70 C, wcs (slow_cold 5.45 V) |
+| half the lateral gain: HBM peak (`signoff/rail_clamp_half_gain.toml`) | < 6.0 V | 5.34 V | ss, 3.0 V, 70 C, wcs (slow_cold 5.21 V) |
+| half the lateral gain: TLP at 1.33 A | < 6.0 V | 5.56 V | ss, 3.0 V, 70 C, wcs (slow_cold 5.44 V) |
 
-Against the circuit before its trigger was resized for margin (inv3 1600 um, R_lim 40 ohm; the CI run at a70c125), the HBM peak fell from 5.65 to 4.60 V at slow_cold and the TLP figure from 5.79 to 4.79 V; the standby at fast_hot rose from 42 to 57 nA (of 100), and the three blocks grew from 47,214 to 48,471 um2. The design notes (Margin) give the budget, the sizing runs and every cost.
+The wiring computed from the drawn macro moved every figure by 0.03 V or less against the hand estimate of the previous CI runs (bd5740d, 59a7b96 and 76da75a, all alike): the HBM peak from 4.60 to 4.59 V and the TLP figure from 4.79 to 4.78 V at slow_cold, the powered zap from 5.23 to 5.25 V and with en_n held high from 5.69 to 5.72 V at fast_hot (design notes, Wiring resistance). On the extracted macro, whose netlist carries no wiring resistance, the TLP figure at typ is 4.27 V, 0.19 V under the 4.46 V of the leaves with the computed wiring (design review B4). Against the circuit before its trigger was resized for margin (inv3 1600 um, R_lim 40 ohm; the CI run at a70c125), the HBM peak fell from 5.65 to 4.59 V at slow_cold and the TLP figure from 5.79 to 4.78 V; the standby at fast_hot rose from 42 to 57 nA (of 100), and the three leaves grew from 47,214 to 48,471 um2. The design notes (Margin) give the budget, the sizing runs and every cost.
 
 The real-number model (`model/rail_clamp.sv`) takes its parameters from block runs that the model bench makes at typ on the same extracted blocks, and gives these figures beside the transistors' (the model bench of the same CI run):
 
 | figure at typ | model, Icarus and Verilator | transistors, extracted |
 |---|---|---|
-| HBM peak at the pad | 4.265 V | 4.290 V |
+| HBM peak at the pad | 4.258 V | 4.285 V |
 | trigger hold | 1.26 us | 1.96 us |
 | standby, 3.3 V, 27 C | 4.04 nA | 3.99 nA (row standby_typ) |
 | standby, 3.6 V, 70 C (tt) | 14.6 nA | 15.0 nA |
@@ -90,9 +90,9 @@ Each drawn block also has rows of its own, judged on its extracted netlist alone
 | clamp_array on-voltage, 1.33 A with 450 mA of trigger | <= 5.33 V | 5.13 V (slow_cold) |
 | clamp_array least over most cell current | >= 0.8 | 1.0 |
 
-With the first sizes, the drawn blocks and the wiring raised the HBM peak by 0.21 V against the schematic (5.44 to 5.65 V at slow_cold), most of it with the estimated wiring (0.14 ohm in the array's supply, then 0.29 ohm in the trigger path). With the present sizes, the schematic with the wiring estimate of the first drawing (the sizing run of the design notes, Margin) gave 4.56 V at slow_cold, and the redrawn, extracted blocks with their recounted wiring give 4.60 V.
+With the first sizes, the drawn blocks and the wiring raised the HBM peak by 0.21 V against the schematic (5.44 to 5.65 V at slow_cold), most of it with the estimated wiring (0.14 ohm in the array's supply, then 0.29 ohm in the trigger path). With the present sizes, the schematic with the wiring estimate of the first drawing (the sizing run of the design notes, Margin) gave 4.56 V at slow_cold, the redrawn, extracted blocks with their recounted wiring gave 4.60 V, and with the wiring computed from the drawn macro they give 4.59 V.
 
-The four crossings of the specification's ranges (`make crossings`, outside CI) and the model sensitivity (`make sensitivity`, outside CI) are in the design notes, each naming its run. In brief: on the extracted blocks every figure meets its limit at the crossings except the pending weak powered zaps with en_n held high and the 20 nA standby limit, which the specification sets at typ alone (worst hbm 4.73 V and TLP 4.92 V at ss, 3.0 V, 70 C with wcs passives, so the stretch holds there too; shortest hold 1.28 us, the powered zap with en_n held high at ss, 3.0 V, 0 C). On the extracted blocks (hbm and tlp at typ and slow_cold, `scripts/sensitivity.py` on the circuit of commit c87413a): if the lnpn gain were 0.5 instead of 1, the hbm peak would be 5.22 V and the TLP figure 5.45 V at slow_cold, within their limits but over the stretch; at a gain of 2 or 4 every peak drops by 0.5 to 1.2 V, and on the schematic the live rail did not latch at either; ten times the on-resistance raises the hbm peak to 4.63 V, and a hundred times to 4.96 V at slow_cold.
+The four crossings of the specification's ranges (`make crossings`, outside CI) and the model sensitivity (`make sensitivity`, outside CI) are in the design notes, each naming its run; both were made on the circuit of commit c87413a with the hand-estimated wiring and were not rerun with the wiring computed from the macro, which moved no CI figure by more than 0.03 V. In brief: on the extracted blocks every figure meets its limit at the crossings except the pending weak powered zaps with en_n held high and the 20 nA standby limit, which the specification sets at typ alone (worst hbm 4.73 V and TLP 4.92 V at ss, 3.0 V, 70 C with wcs passives, so the stretch holds there too; shortest hold 1.28 us, the powered zap with en_n held high at ss, 3.0 V, 0 C). On the extracted blocks (hbm and tlp at typ and slow_cold, `scripts/sensitivity.py` on the circuit of commit c87413a): if the lnpn gain were 0.5 instead of 1, the hbm peak would be 5.22 V and the TLP figure 5.45 V at slow_cold, within their limits but over the stretch; at a gain of 2 or 4 every peak drops by 0.5 to 1.2 V, and on the schematic the live rail did not latch at either; ten times the on-resistance raises the hbm peak to 4.63 V, and a hundred times to 4.96 V at slow_cold.
 
 The single-cell bench gives these lnpn figures (`signoff sim signoff/rail_clamp.toml lnpn_cell --corner typ`). No stored source gives TLP figures of a comparable 3.3 V device, so the kit's BVDSS is the only cited cross-check:
 
@@ -105,18 +105,31 @@ The single-cell bench gives these lnpn figures (`signoff sim signoff/rail_clamp.
 
 ## Layout
 
-![The three drawn blocks: rc_detector, trigger_driver and clamp_array](doc/layout.png)
+![The rail_clamp macro: VDD and VSS landings at the left, then the clamp array, the driver and the detector](doc/layout.png)
 
-The detector, driver and clamp array are drawn in Magic from the kit's device generators, and each passes the kit's DRC deck and LVS in its own configuration (`signoff/rc_detector.toml`, `signoff/trigger_driver.toml`, `signoff/clamp_array.toml`). Areas are signoff's figures (CELL.area_um2) from the same CI run:
+The deliverable is one macro, `rail_clamp`, 332.9 x 176.0 um. `make layout` writes its GDS and LEF into `build/layout/rail_clamp.gds` and `build/layout/rail_clamp.lef` (neither is committed). `layout/rail_clamp.tcl` places the three drawn leaves and draws only the wiring between them and the pins, and the macro passes the kit's DRC deck, LVS against `spice/rail_clamp_macro.spice`, signoff's LEF check and the own rule check in its own configuration (`signoff/rail_clamp_macro.toml`).
+
+| pin | layer | place |
+|---|---|---|
+| VDD | TopMetal2 | landing 10 um wide along the whole left edge, x 0 to 10 um |
+| VSS | TopMetal2 | landing 10 um wide, x 15 to 25 um |
+| en_n, test | Metal2 | pads at the right edge |
+| b0 to b15 | Metal2 | labels over the cells' bases, for attaching the snapback model to the extracted macro; not for connection |
+
+The chip's VDD and VSS buses join the two landings on TopMetal2 over their whole 176 um length. The LEF covers the rest of the macro with obstructions on every metal from Metal1 to TopMetal2, so no chip wiring crosses it, and en_n and test take a Metal2 connection from the right.
+
+The leaves are drawn in Magic from the kit's device generators, and each also passes DRC and LVS in its own configuration (`signoff/rc_detector.toml`, `signoff/trigger_driver.toml`, `signoff/clamp_array.toml`). Areas are signoff's figures (CELL.area_um2):
 
 | block | width x height (um) | area (um2) |
 |---|---|---|
 | rc_detector | 90.0 x 170.1 | 15,305 |
 | trigger_driver | 69.5 x 169.25 | 11,763 |
 | clamp_array | 127.4 x 168.0 | 21,403 |
-| total | | 48,471 |
+| sum of the three leaves | | 48,471 |
+| rail_clamp, the macro | 332.9 x 176.0 | 58,590 |
+| the kit's IOPadIOVdd, for scale | 80 x 180 | 14,400 |
 
-For scale, the kit's IOPadIOVdd cell is 80 x 180 um (14,400 um2), so the three blocks take 3.4 times its area. The blocks are not placed at the top level, which is a netlist only. The design notes give the floorplans, the wiring resistance put into the top level, the current density of each layer at 1.33 A and the block rows.
+The macro is 21 % larger than the sum of its leaves and 4.1 times the kit's IOPadIOVdd. It was meant to come below the leaves' sum; the landings, the gaps between the leaves and the trig band under the array take the difference, and the miss is listed in `signoff/pending`. The design notes give the floorplan, the wiring resistance computed from the drawing, the current density at 1.33 A and the block rows.
 
 ## Use
 
@@ -135,20 +148,22 @@ make test    # signoff run on every configuration in signoff/, then the measurem
 |---|---|
 | `spice/rc_detector.spice` | reservoir, edge detector, set pulse, timer, reset, lockout, test pull-down (hand-written) |
 | `spice/trigger_driver.spice` | inv1 on the reservoir with its keeper, fast path, inv2, inv3, en_n filter, open-pin hold, override and disable stacks (hand-written) |
-| `spice/clamp_array.spice`, `spice/rail_clamp.spice` | the array and the top level, typed out by `scripts/gen_netlists.py` |
+| `spice/clamp_array.spice`, `spice/rail_clamp.spice` | the array and the top level with the wiring resistance computed from the drawn macro, typed out by `scripts/gen_netlists.py` |
+| `spice/rail_clamp_macro.spice` | the macro's schematic for LVS: the three leaves and the nets between them (hand-written) |
 | `models/lateral_npn.lib` | the lnpn snapback subcircuit with its sources |
 | `models/sensitivity/lateral_npn_half_gain.lib` | a copy of lnpn with its gain at 0.5, a sensitivity case typed out by `scripts/gen_netlists.py`, run by `signoff/rail_clamp_half_gain.toml` |
-| `benches/*.sp` | one ngspice deck per bench: hbm, hbm_en, hbm_en_high, hbm_powered, hbm_rearm, hbm_repeat, ramp, power_cycle, overshoot, live, live_ilim, standby, tlp, lnpn_cell, test_pin, level_trip; `probe_*.inc` and `step_guide.inc` are generated with the netlists |
+| `benches/*.sp` | one ngspice deck per bench: hbm, hbm_en, hbm_en_high, hbm_powered, hbm_rearm, hbm_repeat, ramp, power_cycle, overshoot, live, live_ilim, standby, tlp, lnpn_cell, test_pin, level_trip, and macro_tlp on the extracted macro; `probe_*.inc` and `step_guide.inc` are generated with the netlists |
 | `model/rail_clamp.sv` | the real-number SystemVerilog model for chip simulation |
 | `model/bench.py`, `model/runs.py`, `model/fit.py`, `model/decks/` | the model bench: block runs at the corner, the parameter fit and the model's runs; tests in `tests/test_model_*.py` |
 | `model/hbm_tb.sv`, `model/tb_rail_clamp.sv`, `model/tb_misses.txt` | the model's HBM bench, its self-checking testbench and the list of its checks that are allowed to miss (none) |
 | `benches/measure.py` | the figures of each bench, read from its waveform table; tests in `tests/test_measure.py` |
-| `layout/*.tcl` | one Magic script per drawn block, run by `make layout` into `build/layout/` |
+| `layout/*.tcl` | one Magic script per drawn leaf and `layout/rail_clamp.tcl` for the macro, run by `make layout` into `build/layout/` |
+| `scripts/wiring.py` | the wiring resistance of every supply and trigger path, measured on the macro's GDS; tests in `tests/test_wiring.py` |
 | `scripts/kit_layers.py` | adds EXTBlock and DigiSub, which Magic does not write, to each GDS |
 | `scripts/layout_rules.py` | the own LU.b and wide-metal spacing check; tests in `tests/test_layout_rules.py` |
-| `scripts/plot_layout.py` | draws `doc/layout.png` from the written GDS (`make layout-plot`) |
-| `signoff/` | the configuration of the whole clamp, its half-gain configuration, one of kind analog per drawn block, the locked limits (a copy) and the pending list |
-| `tests/faults/` | the planted faults, patches that signoff applies to a copy: one limit off the array's trigger tree (layout), the driver's supply on the reservoir and en_n swapped with test (top-level netlist) |
+| `scripts/plot_layout.py` | draws `doc/layout.png` from the macro's written GDS (`make layout-plot`) |
+| `signoff/` | the configuration of the whole clamp, its half-gain configuration, one of kind analog per drawn leaf and one for the macro, the locked limits (a copy) and the pending list |
+| `tests/faults/` | the planted faults, patches that signoff applies to a copy: one limit off the array's trigger tree (layout, caught by the macro's LVS), the driver's supply on the reservoir and en_n swapped with test (top-level netlist) |
 | `crossings/` | the configuration that adds the four crossings and the power_cycle rows, and the level_trip analysis deck (`benches/level_trip.sp`) |
 | `scripts/sensitivity.py` | the model-sensitivity run; tests in `tests/test_sensitivity.py` |
 | `scripts/plot_datasheet.py` | draws the datasheet's HBM, TLP and ramp plots from a CI run's folders; tests in `tests/test_plot_datasheet.py` |
@@ -165,15 +180,16 @@ make test    # signoff run on every configuration in signoff/, then the measurem
 
 ## Status
 
-The detector and driver are the repaired ones of the design review (V1 to V9, P1 to P6). The three leaves are drawn, DRC-clean and LVS-matched, and every row is judged on their extracted netlists (capacitance only) with the wiring resistance estimated by hand and entered at the top level. The top level itself, the placement of the blocks and the wiring between them, is a netlist and is not drawn. Several parts of the discharge path carry up to 2.4 times the kit's DC current rating at the HBM peak, and the array's supply spines up to 3.7 times if the chip feeds them at their middles; the kit gives no pulse rating (design notes).
+The detector and driver are the repaired ones of the design review (V1 to V9, P1 to P6). rail_clamp is drawn as one macro that places the three leaves and wires them, and the macro and each leaf are DRC-clean and LVS-matched in their own configurations. Every row of the main configuration is judged on the extracted leaves (capacitance only) with the wiring resistance of every supply and trigger path computed from the drawn macro (`scripts/wiring.py`) at the top level, which replaced the hand estimate and adds the wiring between the blocks. The macro's own TLP row runs on its extracted netlist, which carries no wiring resistance, and says so (design review B4). At 1.33 A the trig path into the array carries up to 5.1 times the kit's DC current rating and the supply straps 2.5 times; the kit gives no pulse rating (design notes).
 
-The real-number model, its agreement row and its self-checking testbench run in CI under Icarus and Verilator, and the three planted faults (one in the layout, two in the top-level netlist, one of which moves the model's HBM peak with the transistors') are caught in `signoff run`. The datasheet is `doc/datasheet.md`.
+The real-number model, its agreement row and its self-checking testbench run in CI under Icarus and Verilator, and the three planted faults (one in the layout, caught by the macro's LVS, and two in the top-level netlist, one of which moves the model's HBM peak with the transistors') are caught in `signoff run`. The datasheet is `doc/datasheet.md`.
 
-`signoff/pending` now holds two rows, and nothing of the specification is left unbuilt:
+`signoff/pending` now holds three rows, and nothing of the specification is left unbuilt:
 
 - the powered weak zap with en_n held high, out of reach by analysis after three recorded attempts (doc/failures.md; design notes, Weak powered zaps with en_n held high): the pad reaches 6.02 V at 500 V (typ), and three runs stop in ngspice with the pad already at 6.16 to 6.52 V;
-- a 'tool:' row: the kit's DRC deck, as signoff runs it, passes gaps between two wide lines that the wide-metal rules forbid, and the own rule check stands in.
+- a 'tool:' row: the kit's DRC deck, as signoff runs it, passes gaps between two wide lines that the wide-metal rules forbid, and the own rule check stands in;
+- the macro's area, 58,590 um2 against the 48,471 um2 of its leaves, which it was meant to stay under.
 
-The stretch goal of 5.0 V is met at every corner (4.60 V at slow_cold) and at the crossing ss, 3.0 V, 70 C with wcs passives (4.73 V, crossings run), after inv3 went from 1600 to 3200 um and R_lim from 40 to 25 ohm; at half the lateral gain the clamp still holds the HBM and TLP figures below 6.0 V at both points (`signoff/rail_clamp_half_gain.toml`, in CI).
+The stretch goal of 5.0 V is met at every corner (4.59 V at slow_cold) and at the crossing ss, 3.0 V, 70 C with wcs passives (4.73 V, crossings run), after inv3 went from 1600 to 3200 um and R_lim from 40 to 25 ohm; at half the lateral gain the clamp still holds the HBM and TLP figures below 6.0 V at both points (`signoff/rail_clamp_half_gain.toml`, in CI).
 
 The crossing and sensitivity runs were made once, outside CI; the design notes record them, the crossings on the extracted blocks and the sensitivity on both the schematic (every bench) and the extracted blocks (hbm and tlp at typ and slow_cold).

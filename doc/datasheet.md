@@ -1,6 +1,6 @@
 # rail_clamp
 
-Power-rail ESD clamp for a 3.3 V domain on IHP SG13G2. It sits between VDD and VSS, holds the pad below 6.0 V through a 2 kV human-body-model discharge, draws a few nanoamps in standby, and stays off through supply ramps as fast as 5 us. It is hard IP: three drawn blocks and a top-level netlist.
+Power-rail ESD clamp for a 3.3 V domain on IHP SG13G2. It sits between VDD and VSS, holds the pad below 6.0 V through a 2 kV human-body-model discharge, draws a few nanoamps in standby, and stays off through supply ramps as fast as 5 us. It is hard IP: one drawn macro of 332.9 x 176.0 um, with its GDS and LEF written by `make layout`.
 
 ## How it works
 
@@ -12,13 +12,14 @@ The kit has no snapback model, so every cell carries one lateral n-p-n subcircui
 
 ## Pins
 
-| pin | type | function | open pin | asserted |
-|---|---|---|---|---|
-| VDD | supply | protected rail, 3.0 to 3.6 V | | |
-| VSS | supply | ground, substrate and the array's ring | | |
-| en_n | input, 3.3 V logic | high disables the trigger after a 10 us filter; a 2 kV edge still fires it | held low (armed) by a half latch | no current beyond leakage: VDD plus en_n 57 nA at fast_hot (row standby_en_high) |
-| test | input, 3.3 V logic | high fires the clamp and holds it on; for a production check at low VDD from a current-limited supply | held low by a 0.3 um x 10 um NMOS to VSS | 7.1 uA into the pin at typ with the clamp firing (bench test_pin, see below) |
+| pin | type | layer | function | open pin | asserted |
+|---|---|---|---|---|---|
+| VDD | supply | TopMetal2, landing 10 um wide along the left edge | protected rail, 3.0 to 3.6 V | | |
+| VSS | supply | TopMetal2, landing 10 um wide beside the VDD landing | ground, substrate and the array's ring | | |
+| en_n | input, 3.3 V logic | Metal2, right edge | high disables the trigger after a 10 us filter; a 2 kV edge still fires it | held low (armed) by a half latch | no current beyond leakage: VDD plus en_n 57 nA at fast_hot (row standby_en_high) |
+| test | input, 3.3 V logic | Metal2, right edge | high fires the clamp and holds it on; for a production check at low VDD from a current-limited supply | held low by a 0.3 um x 10 um NMOS to VSS | 7.1 uA into the pin at typ with the clamp firing (bench test_pin, see below) |
 
+The chip's VDD and VSS buses join the landings on TopMetal2 over their whole 176 um length. b0 to b15 are labels over the cells' bases in the macro's top cell, for attaching the snapback model to an extracted netlist; they take no connection.
 Tie en_n and test to VSS in application. en_n wins when both are high. Drive test only from a driver that power-on reset holds low.
 
 ## Operating conditions
@@ -33,37 +34,38 @@ Tie en_n and test to VSS in application. en_n wins when both are high. Drive tes
 
 ## Figures
 
-Every figure is from `signoff run` on every configuration in `signoff/`, the CI run on a clean clone at commit bd5740d, whose figures equal those of `signoff run` of each configuration at c87413a (the commits between them change comments, documents and the Makefile's schedule, not the circuit): the transistor figures on the extracted netlists of the three drawn blocks with the wiring resistance estimated at the top level, the model figures from its model bench at typ on the same extracted blocks. The worst of the three corners is given unless a corner is named. The first fifteen rows are the specification's; the rest are the project's.
+Every figure is from `signoff run` on every configuration in `signoff/`, the CI run on a clean clone at commit 5c6851d: the transistor figures on the extracted netlists of the three drawn leaves with the wiring resistance computed from the drawn macro at the top level, the model figures from its model bench at typ on the same extracted leaves. The worst of the three corners is given unless a corner is named. The first fifteen rows are the specification's; the rest are the project's.
 
 | figure | limit | value | source | conditions |
 |---|---|---|---|---|
-| HBM peak, VDD to VSS at the pad | < 6.0 V | 4.60 V (typ 4.29 V, fast_hot 4.12 V) | extracted, model-dependent | 2 kV, unpowered, slow_cold |
+| HBM peak, VDD to VSS at the pad | < 6.0 V | 4.59 V (typ 4.28 V, fast_hot 4.12 V) | extracted, model-dependent | 2 kV, unpowered, slow_cold |
 | HBM peak over mismatch | < 6.0 V | 4.29 V | extracted | 10 seeds at typ |
-| HBM peak, stretch goal | < 5.0 V | 4.60 V, met | extracted | slow_cold |
+| HBM peak, stretch goal | < 5.0 V | 4.59 V, met | extracted | slow_cold |
 | trigger hold | >= 1.0 us | 1.63 us (typ 1.96 us) | extracted | 2 kV, fast_hot |
 | trigger hold over mismatch | >= 1.0 us | 1.94 us | extracted | 10 seeds at typ |
 | trigger end | <= 10 us | 2.60 us | extracted | slow_cold |
-| clamp-cell current on a 10 us supply ramp | < 100 uA | 13.8 uA | extracted | 0 to 3.6 V through 1 ohm, slow_cold |
+| clamp-cell current on a 10 us supply ramp | < 100 uA | 13.7 uA | extracted | 0 to 3.6 V through 1 ohm, slow_cold |
 | the same over mismatch | < 100 uA | 12.9 uA | extracted | 10 seeds at typ |
 | overshoot recovery | <= 5 us | 1.59 us | extracted | slow_cold |
 | current at the end of the overshoot run | <= 1 uA | 0.11 uA | extracted | fast_hot |
 | standby current | < 20 nA | 4.0 nA | extracted | 3.3 V, 27 C, typ |
 | standby current | < 100 nA | 57 nA | extracted | 3.6 V, 70 C, fast_hot |
-| TLP pad voltage at 1.33 A, typ | < 6.0 V | 4.47 V | extracted, model-dependent | 100 ns, 50 ohm, 70 to 90 ns window |
-| TLP pad voltage at 1.33 A, every corner | < 6.0 V | 4.79 V | extracted, model-dependent | slow_cold |
-| model against transistors | < 10 % | 0.58 % | model and extracted | HBM peak at typ |
-| HBM peak on a powered rail | < 6.0 V | 5.23 V | extracted | rail at the corner's VDD through 10 ohm, fast_hot |
+| TLP pad voltage at 1.33 A, typ | < 6.0 V | 4.46 V | extracted, model-dependent | 100 ns, 50 ohm, 70 to 90 ns window |
+| TLP pad voltage at 1.33 A, every corner | < 6.0 V | 4.78 V | extracted, model-dependent | slow_cold |
+| model against transistors | < 10 % | 0.61 % | model and extracted | HBM peak at typ |
+| HBM peak on a powered rail | < 6.0 V | 5.25 V | extracted | rail at the corner's VDD through 10 ohm, fast_hot |
 | clamp-cell current on a 5 us supply ramp | < 100 uA | 28.0 uA, no firing | extracted | slow_cold |
 | current 15 us after test on a live rail | <= 1 uA | 0.12 uA | extracted | fast_hot |
 | cell holding voltage | > 3.6 V | 5.84 V | lnpn model | 70 C, one cell |
-| HBM peak at half the lateral gain | < 6.0 V | 5.35 V (slow_cold 5.22 V) | extracted, lnpn copy with gain 0.5 | ss, 3.0 V, 70 C, wcs |
-| TLP at 1.33 A at half the lateral gain | < 6.0 V | 5.57 V (slow_cold 5.45 V) | extracted, lnpn copy with gain 0.5 | ss, 3.0 V, 70 C, wcs |
-| model's HBM peak | < 6.0 V | 4.265 V (Icarus and Verilator alike) | model | typ |
+| HBM peak at half the lateral gain | < 6.0 V | 5.34 V (slow_cold 5.21 V) | extracted, lnpn copy with gain 0.5 | ss, 3.0 V, 70 C, wcs |
+| TLP at 1.33 A at half the lateral gain | < 6.0 V | 5.56 V (slow_cold 5.44 V) | extracted, lnpn copy with gain 0.5 | ss, 3.0 V, 70 C, wcs |
+| model's HBM peak | < 6.0 V | 4.258 V (Icarus and Verilator alike) | model | typ |
 | model's trigger hold | | 1.26 us (transistors 1.96 us) | model | typ |
 | model's standby current | | 4.04 nA (transistors 3.99 nA) | model | 3.3 V, 27 C, tt |
 | model's standby current | | 14.6 nA (transistors 15.0 nA) | model | 3.6 V, 70 C, tt |
+| TLP pad voltage on the extracted macro, no wiring resistance | < 6.0 V | 4.27 V | extracted macro, model-dependent | typ; reads low by the wiring's drop (row function_typ: 4.46 V) |
 
-One row of the project stays unmet and is listed in `signoff/pending`: the powered weak zap with en_n held high (250 V to 1 kV zaps on a live rail while another domain holds en_n high). The pad reaches 6.02 V at 500 V (typ), and three runs stop in ngspice with the pad already at 6.16 to 6.52 V; the design notes record it as out of reach by analysis. The model's hold is 0.70 us shorter than the transistors'; no row judges it (doc/failures.md).
+One row of the project stays unmet and is listed in `signoff/pending`: the powered weak zap with en_n held high (250 V to 1 kV zaps on a live rail while another domain holds en_n high). The pad reaches 6.02 V at 500 V (typ), and three runs stop in ngspice with the pad already at 6.16 to 6.50 V; the design notes record it as out of reach by analysis. The model's hold is 0.70 us shorter than the transistors'; no row judges it (doc/failures.md).
 
 The test pin's current comes from the bench `benches/test_pin.sp`, which is outside CI and was run once with `signoff sim crossings/rail_clamp_crossings.toml test_pin` at typ, fast_hot and slow_cold on the extracted blocks.
 
@@ -75,9 +77,9 @@ The test pin's current comes from the bench `benches/test_pin.sp`, which is outs
 
 ![Clamp-cell current on the 10 us supply ramp at the three corners](ramp_current.png)
 
-![The three drawn blocks](layout.png)
+![The rail_clamp macro](layout.png)
 
-`scripts/plot_datasheet.py` (`make datasheet-plots`) drew the first three from the run folders of `signoff run signoff/rail_clamp.toml` at c87413a (`build/signoff/rail_clamp/spec`), whose figures the CI run at bd5740d repeated; `scripts/plot_layout.py` draws the layout from the written GDS.
+`scripts/plot_datasheet.py` (`make datasheet-plots`) drew the first three from the run folders of the CI run at 5c6851d (`build/signoff/rail_clamp/spec` of that clean clone); `scripts/plot_layout.py` draws the macro from its written GDS.
 
 ## Area
 
@@ -86,9 +88,10 @@ The test pin's current comes from the bench `benches/test_pin.sp`, which is outs
 | rc_detector | 90.0 x 170.1 | 15,305 |
 | trigger_driver | 69.5 x 169.25 | 11,763 |
 | clamp_array | 127.4 x 168.0 | 21,403 |
-| total | | 48,471 |
+| sum of the leaves | | 48,471 |
+| rail_clamp, the macro | 332.9 x 176.0 | 58,590 |
 
-Before the trigger was resized for margin the three came to 47,214 um2; the driver grew with inv3 and the array's limits grew to 60 um within the same cell pitch. The blocks are drawn and each passes the kit's DRC deck and LVS; the top level, which places them and wires them together, is a netlist only, with its wiring resistance estimated from the drawn widths. Counted on the first drawing, several parts of the discharge path carry up to 2.4 times the kit's DC current rating at the HBM peak; the kit publishes no pulse rating.
+The macro places the three leaves in a row from the pin edge (landings, array, driver, detector) and passes the kit's DRC deck, LVS, signoff's LEF check and the project's own LU.b and wide-metal check. It is 21 % larger than the sum of its leaves, which it was meant to stay under, and 4.1 times the kit's IOPadIOVdd cell (14,400 um2). The wiring between the leaves and inside them is counted from the drawing into the top-level netlist that every figure above uses. At 1.33 A the trig path into the array carries up to 5.1 times the kit's DC current rating and the supply straps 2.5 times; the kit publishes no pulse rating, and the test mode's 100 mA stays within every rating.
 
 ## Model for chip simulation
 

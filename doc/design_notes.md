@@ -1,6 +1,6 @@
 # rail_clamp design notes
 
-rail_clamp holds VDD to VSS during an ESD event by turning on the lateral n-p-n of sixteen gate-grounded sg13_hv_nmos cells from their local substrate. An edge detector and timer (rc_detector) see the fast edge of the event whatever the rail's level before it, a three-stage inverter chain (trigger_driver) turns it into trigger current, and each cell's rppd limit (clamp_array) steers an equal share of that current into the cell's centre tap. The kit's MOS models have no snapback, so the top level (rail_clamp) places one lnpn subcircuit on every cell. Each figure here names its run. Most come from the CI run of the present circuit (inv3 at 3200 um, R_lim 25 ohm) on the extracted blocks with the estimated wiring resistance; the sizing runs and the first cut's tables come from the schematic, and say so. Every figure that involves a cell in snapback is model-dependent.
+rail_clamp holds VDD to VSS during an ESD event by turning on the lateral n-p-n of sixteen gate-grounded sg13_hv_nmos cells from their local substrate. An edge detector and timer (rc_detector) see the fast edge of the event whatever the rail's level before it, a three-stage inverter chain (trigger_driver) turns it into trigger current, and each cell's rppd limit (clamp_array) steers an equal share of that current into the cell's centre tap. The kit's MOS models have no snapback, so the top level (rail_clamp) places one lnpn subcircuit on every cell. Each figure here names its run. Most come from the CI runs of the present circuit (inv3 at 3200 um, R_lim 25 ohm) on the extracted blocks: those of the Layout section from the CI run at 5c6851d, with the wiring resistance computed from the drawn macro, and most others from the CI runs at bd5740d to 76da75a, with the hand-estimated wiring, which the computed wiring moved by 0.03 V or less (Wiring resistance). The sizing runs and the first cut's tables come from the schematic, and say so. Every figure that involves a cell in snapback is model-dependent.
 
 ## Snapback model
 
@@ -62,20 +62,20 @@ The specification's stretch asks for the 2 kV peak below 5.0 V. With inv3 at 160
 
 ### Budget at 1.33 A
 
-The tlp bench prints the pad voltage at 1.33 A along its two paths: the bench rail, the array's supply wiring and the array (collector to emitter) on one; the driver's supply wiring, inv3, the trigger wiring, R_lim and the cell's V_be on the other, with the trigger current; the rest of the second path is the array's VSS wiring. "Before" is the circuit of commit 772a0f0 (1600 um, 40 ohm) with this budget print, "after" the circuit of this run (3200 um, 25 ohm, redrawn driver and array); both on the extracted blocks, slow_cold from the CI run, the crossing from the crossings run below.
+The tlp bench prints the pad voltage at 1.33 A along its two paths: the bench rail, the array's supply wiring and the array (collector to emitter) on one; the driver's supply wiring, inv3, the trigger wiring, R_lim and the cell's V_be on the other, with the trigger current; the rest of the second path is the array's VSS wiring. "Before" is the circuit of commit 772a0f0 (1600 um, 40 ohm) with this budget print, "after" the circuit of this run (3200 um, 25 ohm, redrawn driver and array); both on the extracted blocks with the hand-estimated wiring, slow_cold from the CI run, the crossing from the crossings run below. "Drawn macro" is the same circuit with the wiring computed from the drawn macro (the CI run at 5c6851d).
 
-| part | crossing, before | crossing, after | slow_cold, before | slow_cold, after |
-|---|---|---|---|---|
-| pad, vpad_v (V) | 5.860 | 4.918 | 5.787 | 4.794 |
-| trigger current (A) | 0.466 | 0.641 | 0.489 | 0.651 |
-| bench rail (V) | 0.661 | 0.671 | 0.662 | 0.672 |
-| array's supply wiring (V) | 0.154 | 0.144 | 0.152 | 0.143 |
-| array, collector to emitter (V) | 5.045 | 4.103 | 4.972 | 3.979 |
-| driver's supply wiring (V) | 0.051 | 0.063 | 0.054 | 0.064 |
-| inv3 (V) | 2.655 | 1.814 | 2.465 | 1.622 |
-| trigger wiring (V) | 0.134 | 0.198 | 0.141 | 0.201 |
-| R_lim (V) | 1.342 | 1.155 | 1.394 | 1.162 |
-| V_be (V) | 0.925 | 0.925 | 0.980 | 0.980 |
+| part | crossing, before | crossing, after | slow_cold, before | slow_cold, after | slow_cold, drawn macro |
+|---|---|---|---|---|---|
+| pad, vpad_v (V) | 5.860 | 4.918 | 5.787 | 4.794 | 4.782 |
+| trigger current (A) | 0.466 | 0.641 | 0.489 | 0.651 | 0.649 |
+| bench rail (V) | 0.661 | 0.671 | 0.662 | 0.672 | 0.672 |
+| array's supply wiring (V) | 0.154 | 0.144 | 0.152 | 0.143 | 0.109 |
+| array, collector to emitter (V) | 5.045 | 4.103 | 4.972 | 3.979 | 4.001 |
+| driver's supply wiring (V) | 0.051 | 0.063 | 0.054 | 0.064 | 0.060 |
+| inv3 (V) | 2.655 | 1.814 | 2.465 | 1.622 | 1.619 |
+| trigger wiring (V) | 0.134 | 0.198 | 0.141 | 0.201 | 0.237 |
+| R_lim (V) | 1.342 | 1.155 | 1.394 | 1.162 | 1.158 |
+| V_be (V) | 0.925 | 0.925 | 0.980 | 0.980 | 0.980 |
 
 Before, the array sat at 5.0 V, where lnpn's avalanche factor M - 1 is about 0.4 and the cells' own multiplication carries much of the current. From lnpn's equations, the collector current is (I_trig - N V_be / R_b) / (1 - gain (M - 1)), and a pad under 5.0 V in hbm, about 5.15 V in tlp, leaves the array near 4.3 V after the rail and the wiring, where M - 1 must fall to about 0.16 (the junction at about 3.1 V). The estimate asked for roughly 0.6 A of trigger at slow_cold, read at first as 1.5 times inv3's width. Runs on the schematic checked it before the sizing was drawn. The 0.6 A estimate held: at 0.60 A the schematic's hbm peak was 4.84 V at slow_cold. The width did not: a wider PMOS drops more of the same falling rail across itself, so 1.5 times the width gave 17 % more trigger (0.563 A), and 0.60 A took twice the width (doc/failures.md, The stretch at 1.5 times inv3). After the resizing the array sits at 3.98 V at slow_cold in tlp (M - 1 about 0.14).
 
@@ -191,7 +191,7 @@ Neither stack fits, on either test. The trip must lie above 5.0 V, the top of th
 
 ## Layout
 
-Each leaf is drawn by a short Magic script (`layout/*.tcl`, run by `make layout`) from the kit's device generators, and `scripts/kit_layers.py` then adds two layers that Magic's IHP technology does not write: EXTBlock over every rppd, without which no deck sees the resistor, and DigiSub (60/0) over Magic's digisub, which Magic writes as DigiBnd (16/0). Each block has its own configuration of kind analog (`signoff/BLOCK.toml`) with DRC, LVS, extraction, one row on the block alone and the own rule check below. Every figure of `signoff/rail_clamp.toml` is now simulated on the three extracted netlists (capacitance only) with the estimated wiring resistance of the next section at the top level.
+The deliverable is one macro, `rail_clamp`, drawn by `layout/rail_clamp.tcl`. That script reads the three leaves as written, places them and draws only the wiring between them and the pins. It generates no device. Each leaf is drawn by its own short Magic script (`layout/*.tcl`, run by `make layout`) from the kit's device generators, and `scripts/kit_layers.py` then adds two layers that Magic's IHP technology does not write: EXTBlock over every rppd, without which no deck sees the resistor, and DigiSub (60/0) over Magic's digisub, which Magic writes as DigiBnd (16/0). Each leaf has its own configuration of kind analog (`signoff/BLOCK.toml`) with DRC, LVS, extraction, one row on the block alone and the own rule check below, and so has the macro (`signoff/rail_clamp_macro.toml`, the Macro section). Every figure of `signoff/rail_clamp.toml` is simulated on the three extracted leaves (capacitance only) with the wiring resistance computed from the drawn macro at the top level (Wiring resistance, below).
 
 | block | width x height (um) | area (um2) | estimate before drawing (um2) |
 |---|---|---|---|
@@ -199,14 +199,36 @@ Each leaf is drawn by a short Magic script (`layout/*.tcl`, run by `make layout`
 | trigger_driver | 69.5 x 169.25 | 11,763 | 13,000 |
 | clamp_array | 127.4 x 168.0 | 21,403 | 15,000 |
 | total of the three | | 48,471 | 51,000 |
+| rail_clamp, the macro | 332.9 x 176.0 | 58,590 | |
 
-The total is 3.4 times the kit's IOPadIOVdd cell (80 x 180 um). The top level (the three blocks and the wiring between them) is a netlist only and is not drawn.
+The leaves add up to 3.4 times the kit's IOPadIOVdd cell (80 x 180 um, 14,400 um2) and the macro to 4.1 times.
 
 - rc_detector: the six rows of the 20 pF gate capacitor at the bottom, each in its own guard ring, then the rppd bank (R_e, R_det, R_lk, R_s), with R_det and R_lk drawn the same way side by side (35 straight segments of 54.94 um each), then a routing channel and the row of small MOS with the vres n-well at the right. Every cmim lies over the rppd bank, where each capacitor net meets the bank or the top row. C_e and C_det are each two 25.81 um squares, because Magic's cmim generator stops at 30 um; the schematic lists the same parallel parts. About 85 x 75 um of Metal5 and TopMetal1 over the gate capacitor is still free.
 - trigger_driver: inv3's PMOS (160 fingers of 20 um, two rows of 80 one above the other in one well) along the bottom edge with the trig bus (TopMetal1) below it, its drains and sources rising through Metal3 and Metal4 bands to Metal5 and TopMetal1 fingers over both rows; the VDD bus ends in three TopMetal2 plates tied to the TopMetal1 bus over its whole height; two logic rows with the VDD and vres wells on the right and the disable stacks and NOR pull-downs as adjacent pairs, R_en (64 segments of 30.05 um) and the 10 pF gate capacitor at the top. The override capacitor lies over the logic rows, its top plate part of the VDD bus.
-- clamp_array: sixteen copies of one square cell (20.4 um ring) on a 28 x 43 um lattice, two cells to a unit, with each cell's R_lim beside its tap (one above the unit, one below; a 60 um limit is longer than a unit is wide, so each unit's limits sit outward and reach under the spines, and the tree is mirrored with them so that every limit sees the same wiring from the feed). A cell is two 8-finger halves around the centre p+ tap, inside a grounded p+ ring, with digisub over the interior only. The trigger tree is fed at the array's centre (trig on TopMetal2) and reaches every R_lim over the same path (trunk, branch, riser, cross-piece, leg). VDD and VSS run on TopMetal2 straps, two a row, fed from TopMetal1 spines at both edges.
+- clamp_array: sixteen copies of one square cell (20.4 um ring) on a 28 x 43 um lattice, two cells to a unit, with each cell's R_lim beside its tap (one above the unit, one below; a 60 um limit is longer than a unit is wide, so each unit's limits sit outward and reach under the spines, and the tree is mirrored with them so that every limit sees the same wiring from the feed). A cell is two 8-finger halves around the centre p+ tap, inside a grounded p+ ring, with digisub over the interior only. The trigger tree is drawn to be fed at the array's centre (trig on TopMetal2) and reaches every R_lim over the same path (trunk, branch, riser, cross-piece, leg); the macro feeds it at the bottom end of the trunk instead (Macro, below). VDD and VSS run on TopMetal2 straps, two a row, joined by TopMetal1 spines at both edges.
 
 In `build/extracted/clamp_array.spice` each of b0 to b15 reaches exactly the bulks of its cell's sixteen fingers and one end of its R_lim, and signoff's LVS keeps the sixteen bases apart. The kit's DRC deck passes with the DigiSub layer drawn.
+
+### Macro
+
+The floorplan is a row from the pin edge on the left: the VDD and VSS landings, the array, the driver and the detector. The array sits beside the landings, so the discharge current takes the shortest path, and the driver sits between the array and the detector, so trig stays short. The detector is flipped left to right, which brings its pins to face the driver, and its sensitive nodes (e, o, n1) sit at its far side and top, away from the trig band along the bottom edge and from the landings.
+
+| pin | layer | place |
+|---|---|---|
+| VDD | TopMetal2 | landing 10 um wide along the whole left edge (x 0 to 10 um, 176 um long) |
+| VSS | TopMetal2 | landing 10 um wide, 5 um from the VDD landing (x 15 to 25 um, 176 um long) |
+| en_n, test | Metal2 | 1 um pads at the right edge (y 152.25 and 146.79 um) |
+| b0 to b15 | Metal2 | labels over the array's own base straps, in the top cell, so that the snapback model can be attached to the extracted macro |
+
+The chip's VDD and VSS buses join the landings over their whole length. The VDD landing feeds a TopMetal1 plate through 237 TopVia2 cuts along its length, and the plate runs under the VSS landing into the array's outer TopMetal1 spine, so that spine carries almost no current along its length. The plate stops at 29 um of width, under the 30 um above which the kit asks for slits. The array's VSS straps run on into the VSS landing on TopMetal2. Each strap is fed from its left end only, where the hand estimate took both spines fed at their middles.
+
+The driver's trig bus, along its bottom edge on TopMetal1, carries the whole trigger to its left end. There it meets a band of TopMetal1 and TopMetal2 in parallel, which runs under the array to a TopMetal1 column that rises at the array's centre into the bottom pad of the trigger trunk. The array is raised 8 um to leave room for the band, which keeps 1.7 um of TopMetal1 from the array's feet and 5.1 um of TopMetal2 from its lowest strap, as the kit's wide-metal rule asks. A TopMetal2 strip over the driver's bus, 2 um below its VDD plates, doubles the bus. The column fills the only free TopMetal1 path into the array from outside (12 um wide between the cells' bars), so the trunk is fed at its bottom end instead of its centre: the cells of the upper row pair see the trunk's 0.13 ohm at half the trigger current more than those of the lower pair, about 42 mV at 0.65 A, or 1.7 mA less trigger in a cell of about 40 mA.
+
+The driver's VDD comes from the right ends of the array's four VDD straps, three of them bridged on TopMetal2 into the driver's first VDD plate, which the macro extends over the driver's upper half (free of top metal) to the fourth strap. That top strap runs on over the driver to the detector, where it drops through its own stack (TopVia2, TopVia1, Via4, Via3) onto the detector's Metal3 VDD band. The lowest VSS strap runs into the gap between the array and the driver and drops through a stack to Metal2 onto the driver's VSS spine, and a Metal2 and Metal3 line along the bottom edge carries VSS on to the detector's bottom band. The signals between driver and detector run on Metal4 tracks in the two 8 um gaps and on Metal5 over the driver's upper half. en_n and test cross the detector on Metal5, in a band free of it, and drop to Metal2 in a 3 um column at the right edge.
+
+The macro's configuration (`signoff/rail_clamp_macro.toml`) holds the kit's DRC deck, LVS against `spice/rail_clamp_macro.spice` (the three leaves and the nets between them), extraction, the LEF that `make layout` writes into `build/layout/rail_clamp.lef` (signoff's lef check), the own rule check at zero and one row on the macro alone: the TLP pad voltage at typ on the extracted macro with an lnpn on every base. Extraction is capacitance only, so VDD, VSS and trig are ideal nets in that run and the row carries no wiring resistance; at typ it reads 4.27 V (the macro configuration's run at commit 5c6851d), against the main configuration's tlp figure on the leaves with the computed wiring given in the comparison below.
+
+The area is not below the leaves' sum, which was the aim. The three leaves stand side by side in 286.9 um of width at three heights (168.0 to 170.1 um). The landings and the gap between them take 27 um of the width, the two 8 um gaps between the leaves and the 3 um column for the en_n and test stacks 19 um, and the trig band under the array raises the height to 176 um. Of the 10,119 um2 over the leaves' sum, 4,752 um2 are the landings, 3,344 um2 the gaps and the column, and 2,023 um2 the unequal heights and the band. Meeting the aim would need leaves redrawn to one height, with the landings over the array and the band inside the driver. The miss stays listed in `signoff/pending`.
 
 ### Block rows
 
@@ -225,38 +247,80 @@ The figures span typ, slow_cold and fast_hot: the schematic's from `signoff sim 
 
 ### Planted layout fault
 
-`tests/faults/limit_off_trigger_tree.patch` leaves out the TopVia1 under the foot of one limit in `layout/clamp_array.tcl`, so that cell's R_lim is off the trigger tree. LVS reports the lost connection, and the array_uniform row fails on the extracted netlist (4e-8, the untriggered cell carries no collector current), which is the catch the fault entry names. array_on_voltage alone would not catch it: with fifteen cells sharing the trigger the array sits 0.02 V lower.
+`tests/faults/limit_off_trigger_tree.patch` leaves out the TopVia1 under the foot of one limit in `layout/clamp_array.tcl`, so that cell's R_lim is off the trigger tree. The fault's entry sits in the macro's configuration, whose build draws the leaf and then the macro again from the patched script, and the macro's LVS catches it (the macro configuration's faults check at commit c3812fd). Before the macro was drawn the entry sat in the array's configuration, where the array_uniform row failed on the extracted netlist (4e-8, the untriggered cell carries no collector current); array_on_voltage alone would not catch it, since with fifteen cells sharing the trigger the array sits 0.02 V lower.
 
 ### Wiring resistance
 
-Extraction gives capacitance only, so the resistance of the VDD, VSS and trig wiring in the discharge path was computed by hand from the drawn widths and via counts, with the kit's typical sheet and via resistances (the kit's interconnect description for its extraction tools, conductor and via tables): Metal1 0.110, Metal2 to Metal5 0.088, TopMetal1 0.018 and TopMetal2 0.011 ohm per square; contact 17, Via1 to Via4 9, TopVia1 2.2 and TopVia2 1.1 ohm each. A segment that collects current evenly along its length counts a third of its end-to-end resistance (half where it also delivers along its length), a strap fed from both ends a twelfth, and parallel copies divide.
+Extraction gives capacitance only, so the resistance of the supply and trigger wiring is computed from the drawn macro by `scripts/wiring.py` and typed into `spice/rail_clamp.spice` by the netlist generator, which every bench of the main, half-gain and crossings configurations uses. Each path is a list of pieces measured on the written GDS: a straight strap on one layer, whose squares come from its drawn width sampled every 0.1 um along it, and a via array, whose cuts are counted in a box. The kit's typical sheet and via resistances apply (the kit's interconnect description for its extraction tools, conductor and via tables): Metal1 0.110, Metal2 to Metal5 0.088, TopMetal1 0.018 and TopMetal2 0.011 ohm per square; contact 17, Via1 to Via4 9, TopVia1 2.2 and TopVia2 1.1 ohm each. A strap that collects or delivers evenly along its length counts a third of its end-to-end resistance, a supply strap feeding four cells from one end 0.42 of its length to the last cell (the mean cell), a level of the trigger tree counts with the share of the trigger current that it carries, and identical parallel pieces divide. `tests/test_wiring.py` holds the measurement to a known strap, a strap of two widths, a via array, parallel branches and failing inputs.
 
-| net | main parts | estimate (mOhm) |
-|---|---|---|
-| array VDD | TopMetal1 spines (29), TopVia2 at the strap ends (11), per-cell TopVia2 (9), Via3 and Via4 (8), contacts (5), the rest (11) | 73 |
-| array VSS | the same, with more vias per cell | 69 |
-| array trig, feed to each R_lim | TopVia2 between tree levels, trunk, branches, risers and legs, vias down to the limits and at the feed; recounted for the redrawn array with every TopVia2 at the full current of its level (doc/failures.md) | 207 |
-| driver trig, inv3's drains to the trig bus | Metal5 fingers, TopMetal1 bus and fingers, vias; recounted for the two rows of the redrawn driver | 102 |
-| driver VDD, inv3's sources | Metal5 fingers, vias, TopMetal1 and the TopMetal2 plates; recounted for the redrawn driver | 98 |
+| resistor | path | main parts (mOhm) | computed (mOhm) | hand estimate (mOhm) |
+|---|---|---|---|---|
+| Rwvdda | VDD landing to the array's cells | TopVia2 from the spine into the four straps (23), straps (14), per-cell TopVia2 (9), Via3 and Via4 (8), contacts (5), landing and plate (7), the rest (10) | 75.7 | 73 |
+| Rwvssa | VSS landing to the array's cells | straps (14), per-cell TopVia2 (9), Via3 and Via4 (6), contacts (4), the rest (10) | 42.2 | 69 |
+| Rwvddd | VDD landing to inv3's sources | the four straps end to end (41), the landing, plate and spine (30), inv3's Via2 to Via4 (15), the rest (7) | 91.9 | 98 |
+| Rwtrig | inv3's drains to each R_lim | trig bus with its TopMetal2 strip (41), band under the array (65), column (60), TopVia2 between tree levels (112), trunk (29), inv3's vias and fingers (24), the rest (34) | 364.9 | 309 |
+| Rwvddt | VDD landing to the detector's VDD band | top strap (163) and its run over the driver (219), the detector's stack (140), the rest (49) | 571.8 | not counted |
+| Rwvssd | VSS landing to the driver's VSS spine | the lowest strap (169), the stack's TopVia2 (138), Via2 to Via4 (241), the rest (95) | 642.6 | not counted |
+| Rwvsst | driver's VSS to the detector's bottom band | Metal2 and Metal3 line along the bottom edge | 1,272.5 | not counted |
 
-Each passes 10 mOhm, so `spice/rail_clamp.spice` carries them as four estimated resistors (array VDD, array VSS, driver VDD, and trig as one 309 mOhm resistor from the driver to the array). The first drawing's split was trunk, branches and TopVia2 for the array's trig, and vias for most of the driver's; the recounts kept only the totals. The lnpn instances sit on the array's side of the resistors. Two assumptions set the largest terms. The array's spines are taken as fed at their middles by the chip's supply bus; fed along their whole length they would add almost nothing, fed at one end about twice as much. The wiring between the blocks at the top level is not drawn and not counted. In the tlp bench at 1.33 A the array's supply wiring drops 0.14 V and the trigger wiring 0.20 V (the budget print of the CI run, slow_cold).
+`python3 scripts/wiring.py` prints every piece of every path. The hand estimate left out the wiring between the blocks and took the driver's trig pin as one ideal net; the computed trig path counts the band and the column (125 mOhm together) and the driver's bus carrying the whole trigger to its left end (41 mOhm), while the tree counts less than the hand figure because the bottom feed takes the lower pair's half of the trigger straight off the trunk's end. The array's VSS is lower because the landing feeds the straps directly on TopMetal2. The detector and the driver's VSS carry milliamps, so their resistors move no figure that a row judges by more than a few millivolts, but they are in the netlist so that every drawn path is. The lnpn instances sit on the array's side of the resistors.
+
+Every row of the main configuration is judged on this netlist at every corner in CI. Against the hand estimate (the CI runs at bd5740d, 59a7b96 and 76da75a, figure for figure alike) the CI run at 5c6851d gives:
+
+| row | worst corner | hand estimate | computed wiring | change |
+|---|---|---|---|---|
+| hbm_peak | slow_cold | 4.60 V | 4.59 V | -0.01 V |
+| hbm_peak at typ, fast_hot | | 4.29, 4.12 V | 4.28, 4.12 V | -0.01, 0.00 V |
+| function (tlp) | slow_cold | 4.79 V | 4.78 V | -0.01 V |
+| function_typ (tlp) | typ | 4.47 V | 4.46 V | -0.01 V |
+| hbm_powered_peak | fast_hot | 5.23 V | 5.25 V | +0.02 V |
+| hbm_powered_en_high_peak | fast_hot | 5.69 V | 5.72 V | +0.03 V |
+| hbm_powered_weak_peak | fast_hot, 1 kV | 4.96 V | 4.97 V | +0.01 V |
+| hbm_repeat_peak | slow_cold | 4.61 V | 4.60 V | -0.01 V |
+| hbm_en_peak, hbm_en_high_peak, hbm_rearm_peak | slow_cold | 4.60 V | 4.59 V | -0.01 V |
+| trigger_hold, hbm_repeat_hold, hbm_powered_hold | fast_hot | 1.63, 1.63, 1.31 us | 1.63, 1.63, 1.31 us | none |
+| live_trigger_end | slow_cold | 2.01 us | 2.02 us | +0.01 us |
+| ramp_current | slow_cold | 13.8 uA | 13.7 uA | -0.1 uA |
+| hbm_powered_rlim, hbm_rlim | fast_hot | 0.91, 0.68 mA/um | 0.91, 0.68 mA/um | none |
+| model_agreement | typ | 0.58 % | 0.61 % | +0.03 % |
+| half_gain_hbm_peak | ss, 3.0 V, 70 C, wcs | 5.35 V | 5.34 V | -0.01 V |
+| half_gain_tlp | ss, 3.0 V, 70 C, wcs | 5.57 V | 5.56 V | -0.01 V |
+
+Every other row of the main configuration (ramps, overshoot, standby, live, live_ilim, the cell's holding voltage, the mismatch rows and the firing counts) reads the same to the digits the README gives. The pending weak powered zaps with en_n held high read as before (6.02 V at 500 V at typ, no firing), and the three runs that stop in ngspice stop with the pad at 6.16, 6.33 and 6.50 V (6.16, 6.31 and 6.52 V before). The computed supply wiring of the array is lower than the estimate (118 against 142 mOhm for VDD and VSS together), which the array's 0.11 V of supply drop in tlp shows (0.14 V before), and the computed trig wiring is higher (365 against 309 mOhm, 0.24 against 0.20 V), so the pad barely moved. The powered zaps rise by 0.02 to 0.03 V, and their takeover times by 0.01 to 0.02 ns (t_clamp 2.38 to 2.61 ns against 2.37 to 2.59 ns); the cause was not traced further. The crossings and the sensitivity runs of these notes were made with the hand estimate and were not rerun.
 
 ### Current density at 1.33 A
 
-The kit gives DC ratings only (SG13G2 Process Specification, current density section): Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, TopMetal2 16 mA/um, contact 0.3 mA, Via1 to Via4 0.4 mA, TopVia1 1.4 mA and TopVia2 10 mA each, and rppd 1.2 mA/um. Currents are at the HBM peak: 1.33 A into the clamp, of which about 0.5 A is trigger current (0.83 A through the array's VDD, 1.33 A through its VSS, 52 and 83 mA a cell, 31 mA an R_lim). The table was counted on the first drawing, with inv3 at 1600 um and 40 um limits, and has not been recounted for the redrawn driver and array. With the trigger at 0.65 A (tlp at slow_cold, CI run) the trigger tree carries about 1.3 times the loads below and the array's VDD about 0.8 times; the driver's current per finger is about 0.65 times as large, over twice the fingers. The R_lim row is from the CI run of the circuit as drawn now.
+The kit gives DC ratings only (SG13G2 Process Specification, current density section): Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, TopMetal2 16 mA/um, contact 0.3 mA, Via1 to Via4 0.4 mA, TopVia1 1.4 mA and TopVia2 10 mA each, and rppd 1.2 mA/um.
+
+The macro's own wiring is counted at 1.33 A into the clamp with 0.65 A of trigger (tlp at slow_cold), so 0.68 A through the array's VDD and 0.65 A through the driver's, from the drawn widths and the cut counts of `scripts/wiring.py`. Where TopMetal1 and TopMetal2 run in parallel the current divides by their conductance.
 
 | path | layer | element | load | DC rating | ratio |
 |---|---|---|---|---|---|
-| array VSS | TopMetal2 | strap, 8.4 um, fed from both ends | 19.8 mA/um | 16 | 1.24 |
-| array VDD | TopMetal2 | strap | 12.4 mA/um | 16 | 0.78 |
-| array VDD, VSS | TopMetal1 | spine, 6 um, fed at its middle | 35 to 55 mA/um | 15 | 2.3 to 3.7 |
+| VDD | TopVia2 | 237 from the landing into the plate | 5.6 mA | 10 | 0.56 |
+| VDD | TopMetal1 | plate under the VSS landing, 154.8 um long | 8.6 mA/um | 15 | 0.57 |
+| VDD | TopVia2 | 48 from the spine into the four straps | 27.7 mA | 10 | 2.8 |
+| VDD, VSS | TopMetal2 | four straps of 8.4 um at their fed ends | 39.6 mA/um | 16 | 2.5 |
+| driver VDD | TopMetal2 | three bridges and the extended plate, 33.6 um | 19.3 mA/um | 16 | 1.2 |
+| trig | TopMetal2 | strip over the driver's bus, 4.8 um, at the bus's left end | 82 mA/um | 16 | 5.1 |
+| trig | TopMetal1 | the driver's bus, 5.1 um, at its left end | 49 mA/um | 15 | 3.3 |
+| trig | TopMetal2 | band under the array, 9.5 um | 49 mA/um | 16 | 3.0 |
+| trig | TopMetal1 | band under the array, 6.3 um | 30 mA/um | 15 | 2.0 |
+| trig | TopMetal1 | column into the trunk, 12 um | 54 mA/um | 15 | 3.6 |
+| trig | TopMetal1 | trunk to the upper pair, 12 um | 27 mA/um | 15 | 1.8 |
+| trig | TopVia2 | 20 at each pair's pad | 16 mA | 10 | 1.6 |
+
+The trig path into the array is the worst part of the macro, up to 5.1 times its DC rating. The driver's bus, drawn in the leaf, would carry 8.4 times its rating without the macro's TopMetal2 strip. The test mode's 100 mA, the only continuous current in this path, stays within every rating above.
+
+The table below covers the leaves. It was counted on the first drawing, with inv3 at 1600 um, 40 um limits and about 0.5 A of trigger (0.83 A through the array's VDD, 1.33 A through its VSS, 52 and 83 mA a cell, 31 mA an R_lim), and has not been recounted for the redrawn driver and array. With the trigger at 0.65 A the trigger tree carries about 1.3 times these loads and the array's VDD about 0.8 times; the driver's current per finger is about 0.65 times as large, over twice the fingers. The straps, spines and trunk, whose feed the macro changed, are in the table above. The R_lim row is from the CI run of the circuit as drawn now.
+
+| path | layer | element | load | DC rating | ratio |
+|---|---|---|---|---|---|
 | array VSS | TopVia2 | 8 a cell | 10.4 mA | 10 | 1.04 |
 | array VDD, VSS | TopVia1 | 80 a cell | 0.65 to 1.04 mA | 1.4 | 0.74 |
 | array VDD, VSS | Via4 | 150 / 216 a cell | 0.35 to 0.38 mA | 0.4 | 0.95 |
 | array VDD, VSS | Via3 | 120 / 180 a cell | 0.43 to 0.46 mA | 0.4 | 1.15 |
 | array VDD, VSS | Via1, Via2 | 192 / 240 a cell | 0.27 to 0.35 mA | 0.4 | 0.88 |
 | array VDD, VSS | contact | 232 / 290 a cell | 0.22 to 0.29 mA | 0.3 | 0.97 |
-| array trig | TopMetal1 | trunk, 12 um | 20.8 mA/um | 15 | 1.39 |
 | array trig | TopMetal2 | branch, 5.6 um | 22.3 mA/um | 16 | 1.39 |
 | array trig | TopVia2 | 4 from branch to riser | 15.6 mA | 10 | 1.56 |
 | array trig | rppd | R_lim, 60 um | 0.64 to 0.68 mA/um (hbm row); 0.91 in hbm_powered, 0.99 with en_n held high (fast_hot) | 1.2 | 0.57 to 0.83 |
@@ -266,7 +330,7 @@ The kit gives DC ratings only (SG13G2 Process Specification, current density sec
 | driver VDD | Metal3 + Metal4 | band ends | 11 mA over 8 mA | | 1.4 |
 | driver | contact, Via1, Via3, TopVia1, TopVia2, TopMetal2 | | | | under 1 |
 
-Several parts of the path carry up to 2.4 times their DC rating, and the array's spines up to 3.7 times if they are fed at their middles. These are electromigration ratings for continuous current, while an HBM discharge lasts about a microsecond; the kit publishes no pulse rating, so these figures are not a pass or fail for the discharge. The only continuous current through this path is the test mode's, at most 100 mA from a current-limited supply, which every part carries within its rating. Bringing the trigger tree within its DC rating costs about 20% more array area (wider cell and row pitches); the driver's strips sit at the finger pitch and would need another finger layout. Neither is done.
+These are electromigration ratings for continuous current, while an HBM discharge lasts about a microsecond; the kit publishes no pulse rating, so these figures are not a pass or fail for the discharge. The only continuous current through this path is the test mode's, at most 100 mA from a current-limited supply, which every part carries within its rating. Bringing the trigger tree within its DC rating costs about 20% more array area (wider cell and row pitches); the driver's strips sit at the finger pitch and would need another finger layout. Neither is done.
 
 ## Measurement
 

@@ -160,3 +160,19 @@ With inv3 at 3200 um, hbm_powered at 1 kV with en_n held high stopped at typ on 
 ## The model's hold after the trigger was resized
 
 With inv3 at 3200 um and 25 ohm limits, the model bench of the CI run at typ gave a model hold of 1.26 us against the transistors' 1.96 us; with 1600 um and 40 ohm it was 1.40 against 1.55 us. The model's reservoir droops at S_RES, which the bench fits so that the model's timer gives the on-time of a run with the rail falling to 1 V; the likely cause is that this run no longer stands for the discharge, but it was not traced. The HBM peak still agrees within 0.58 %, and every check of the model's testbench passes; no row judges the model's hold. Not mended yet.
+
+## Trig shorted to VSS in the first macro drawing
+
+The macro's first LVS run found 36 nets against the schematic's 37: trig, with its sixteen R_lim ends and inv3's drains, was on VSS. The Metal2 that joins the VSS stack in the gap to the driver's VSS spine ran 3 um into the driver, across one of inv3's drain strips, which lies in a notch of the spine 2.4 um from the driver's edge. The Metal2 now stops 1 um into the driver, on the spine (at y 13 to 25 um the spine is the driver's first 1.2 um). A connectivity flood from the driver's trig bus over the written GDS found the crossing.
+
+## The first macro drawing broke two DRC rules
+
+The kit's deck flagged the VDD plate under the landings, 33 um of TopMetal1 without slits where the kit allows 30 um (Slt.c), and 18 TopVia1 cuts of the VSS stack in the gap, whose TopMetal1 enclosure was zero on two sides (TV1.d asks 0.42 um). The plate now starts 4 um into the VDD landing and is 29 um wide, and the stack's TopVia1 area sits 0.5 um inside its TopMetal1 on every side.
+
+## Supply paths that the computed wiring showed weak
+
+The first count from the drawn macro gave 3.0 ohm from VDD to the detector and 135 mOhm to the driver. The detector's VDD reached its Metal3 band only through the four TopVia1 and nine Via4 and Via3 cuts of the detector's own corner stack, and the driver's VDD came from two of the array's four straps, each carried end to end. The macro now drops the detector's VDD through its own stack of 44 TopVia1 and 200 Via4 and Via3 cuts onto the band, and extends the driver's first VDD plate over its upper half to the top strap, with a third strap bridged into it: 572 mOhm and 92 mOhm.
+
+## The netlist faults stopped applying
+
+The first CI run with the computed wiring (at 5c6851d) failed in the main configuration's faults check: the patches of the two top-level faults carried the old instance lines of the detector and the driver and the old wiring header as context, so `patch` refused them and signoff counted each as an error. Every spec row of that run was met or pending as before. The patches were written again against the present generator and netlist; `signoff run signoff/rail_clamp.toml --only faults` then showed each planted fault failing its row (function 6.48 V at slow_cold, model_hbm_peak 6.39 V, standby_en_high 6.5e8 nA). That run's clean baseline, a whole spec check, was stopped once the faults had finished, since the next CI run repeats it.
