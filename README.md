@@ -20,7 +20,7 @@ An edge detector (tau_e = 50 ns) sets the timer on every fast edge, whatever the
 
 ## Results
 
-Figures from `signoff run` on every configuration in `signoff/`, the run that CI makes (here the CI run on a clean clone at commit 5c6851d), on the extracted netlists of the three drawn leaves with the wiring resistance computed from the drawn macro at the top level. Every figure that involves a cell in snapback (every HBM, TLP, overshoot and live figure, and the array's own rows) is model-dependent. The worst corner is named; "10 seeds" is the mismatch run at typ. The pad is the bench's vpad, 0.5 ohm of rail before the clamp's pins.
+Figures from `signoff run` on every configuration in `signoff/`, the run that CI makes (here the CI run on a clean clone at commit 5c6851d, repeated figure for figure at f8f00ae, whose changes since are the netlist fault patches and documents), on the extracted netlists of the three drawn leaves with the wiring resistance computed from the drawn macro at the top level. Every figure that involves a cell in snapback (every HBM, TLP, overshoot and live figure, and the array's own rows) is model-dependent. The worst corner is named; "10 seeds" is the mismatch run at typ. The pad is the bench's vpad, 0.5 ohm of rail before the clamp's pins.
 
 The specification's rows, every one of them met:
 
@@ -140,7 +140,7 @@ make hbm     # the HBM bench at the typical corner
 make test    # signoff run on every configuration in signoff/, then the measurement tests
 ```
 
-`make test` is what `.ci/run` calls. It draws the three leaves and the macro, then runs every configuration in `signoff/` side by side (the main one, the half-gain one, the three leaves and the macro, each into its own log, printed in turn), then the tests. On a clean clone at commit bd5740d, in a fresh `python3 -m venv` with an empty HOME, `.ci/run` took 29 min 29 s of wall time on 8 cores (the main configuration's spec check 1,506 s and its planted faults 221 s, the half-gain configuration's spec check 47 s, pytest 29 s). Run again the same way at commit 59a7b96, which adds only the `make hbm` dependency on the drawn blocks and documents, it took 28 min 41 s (spec check 1,447 s, faults 228 s, pytest 33 s) with every figure the same. A third run, at 76da75a (documents only since), took 26 min 8 s (spec check 1,334 s, faults 196 s, pytest 23 s), again with every figure the same. The main configuration alone took 22 min 57 s on the same machine earlier in the same work (spec check 1,179 s), so the wall time varies by several minutes from run to run and sits close to the 30 minute aim; with inv3 at 1600 um the same work took 24 min 46 s at a70c125. `make hbm` on a fresh clone in a fresh venv took 41 s. Both need the project's tools: ngspice 45, Magic 8.3, Icarus Verilog and Verilator for the model (`.ci/run` installs the last two from Debian when they are missing), the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command, which runs the benches at every corner and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make test` prints. Outside CI, `make crossings` runs every bench at the four crossings of the specification's ranges, `make sensitivity` runs hbm, hbm_powered, tlp, lnpn_cell and live on copies of the lnpn model with its gain or on-resistance changed (written into `build/sensitivity/`, the model file untouched), `make windows` reruns the leakage window, `make plots` redraws `doc/hbm_trigger.png`, `make datasheet-plots` redraws the datasheet's plots from the run folders that `make test` leaves, and `make layout-plot` redraws `doc/layout.png`. `make model CORNER=slow_cold` (or typ, fast_hot) runs the model bench at one corner and leaves the model's parameters for that corner in `build/model/spec/model/CORNER/rail_clamp_fit.svh`. `make test` draws the leaves and the macro (`make layout`) before it signs them off; the layout scripts need Magic and the kit's Magic technology, and `scripts/kit_layers.py` and the rule check need Python's klayout module.
+`make test` is what `.ci/run` calls. It draws the three leaves and the macro, then runs every configuration in `signoff/` side by side (the main one, the half-gain one, the three leaves and the macro, each into its own log, printed in turn), then the tests. On a clean clone at commit f8f00ae, in a fresh `python3 -m venv` with an empty HOME, `.ci/run` took 24 min 54 s of wall time on 8 cores (the main configuration's spec check 1,272 s and its planted faults 174 s, the half-gain configuration's spec check 62 s, the macro's configuration beside them with DRC 44 s, LVS 28 s, extraction 22 s, its TLP row 37 s and its planted layout fault 25 s, pytest 29 s), with every figure equal to those of the run at 5c6851d that the Results give. Before the macro, the same job took 26 min 8 s to 29 min 29 s in three runs (bd5740d, 59a7b96, 76da75a), so the wall time varies by several minutes from run to run and sits a few minutes under the 30 minute aim. `make hbm` on a fresh clone in a fresh venv took 41 s. Both need the project's tools: ngspice 45, Magic 8.3, Icarus Verilog and Verilator for the model (`.ci/run` installs the last two from Debian when they are missing), the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command, which runs the benches at every corner and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make test` prints. Outside CI, `make crossings` runs every bench at the four crossings of the specification's ranges, `make sensitivity` runs hbm, hbm_powered, tlp, lnpn_cell and live on copies of the lnpn model with its gain or on-resistance changed (written into `build/sensitivity/`, the model file untouched), `make windows` reruns the leakage window, `make plots` redraws `doc/hbm_trigger.png`, `make datasheet-plots` redraws the datasheet's plots from the run folders that `make test` leaves, and `make layout-plot` redraws `doc/layout.png`. `make model CORNER=slow_cold` (or typ, fast_hot) runs the model bench at one corner and leaves the model's parameters for that corner in `build/model/spec/model/CORNER/rail_clamp_fit.svh`. `make test` draws the leaves and the macro (`make layout`) before it signs them off; the layout scripts need Magic and the kit's Magic technology, and `scripts/kit_layers.py` and the rule check need Python's klayout module.
 
 ## Files
 
@@ -180,7 +180,7 @@ make test    # signoff run on every configuration in signoff/, then the measurem
 
 ## Status
 
-The detector and driver are the repaired ones of the design review (V1 to V9, P1 to P6). rail_clamp is drawn as one macro that places the three leaves and wires them, and the macro and each leaf are DRC-clean and LVS-matched in their own configurations. Every row of the main configuration is judged on the extracted leaves (capacitance only) with the wiring resistance of every supply and trigger path computed from the drawn macro (`scripts/wiring.py`) at the top level, which replaced the hand estimate and adds the wiring between the blocks. The macro's own TLP row runs on its extracted netlist, which carries no wiring resistance, and says so (design review B4). At 1.33 A the trig path into the array carries up to 5.1 times the kit's DC current rating and the supply straps 2.5 times; the kit gives no pulse rating (design notes).
+The detector and driver are the repaired ones of the design review (V1 to V9, P1 to P6). rail_clamp is drawn as one macro that places the three leaves and wires them, and the macro and each leaf are DRC-clean and LVS-matched in their own configurations. Every row of the main configuration is judged on the extracted leaves (capacitance only) with the wiring resistance of every supply and trigger path computed from the drawn macro (`scripts/wiring.py`) at the top level, which replaced the hand estimate and adds the wiring between the blocks. The macro's own TLP row runs on its extracted netlist, which carries no wiring resistance, and says so (design review B4). At 1.33 A the trig path into the array carries up to 5.1 times the kit's DC current rating and the VDD and VSS straps and the TopVia2 into them up to 2.8 times; the kit gives no pulse rating (design notes).
 
 The real-number model, its agreement row and its self-checking testbench run in CI under Icarus and Verilator, and the three planted faults (one in the layout, caught by the macro's LVS, and two in the top-level netlist, one of which moves the model's HBM peak with the transistors') are caught in `signoff run`. The datasheet is `doc/datasheet.md`.
 

@@ -91,7 +91,7 @@ The test pin's current comes from the bench `benches/test_pin.sp`, which is outs
 | sum of the leaves | | 48,471 |
 | rail_clamp, the macro | 332.9 x 176.0 | 58,590 |
 
-The macro places the three leaves in a row from the pin edge (landings, array, driver, detector) and passes the kit's DRC deck, LVS, signoff's LEF check and the project's own LU.b and wide-metal check. It is 21 % larger than the sum of its leaves, which it was meant to stay under, and 4.1 times the kit's IOPadIOVdd cell (14,400 um2). The wiring between the leaves and inside them is counted from the drawing into the top-level netlist that every figure above uses. At 1.33 A the trig path into the array carries up to 5.1 times the kit's DC current rating and the supply straps 2.5 times; the kit publishes no pulse rating, and the test mode's 100 mA stays within every rating.
+The macro places the three leaves in a row from the pin edge (landings, array, driver, detector) and passes the kit's DRC deck, LVS, signoff's LEF check and the project's own LU.b and wide-metal check. It is 21 % larger than the sum of its leaves, which it was meant to stay under, and 4.1 times the kit's IOPadIOVdd cell (14,400 um2). The wiring between the leaves and inside them is counted from the drawing into the top-level netlist that every figure above uses. At 1.33 A the trig path into the array carries up to 5.1 times the kit's DC current rating and the VDD and VSS straps and the TopVia2 into them up to 2.8 times; the kit publishes no pulse rating, and the test mode's 100 mA stays within every rating.
 
 ## Model for chip simulation
 

@@ -247,7 +247,7 @@ The figures span typ, slow_cold and fast_hot: the schematic's from `signoff sim 
 
 ### Planted layout fault
 
-`tests/faults/limit_off_trigger_tree.patch` leaves out the TopVia1 under the foot of one limit in `layout/clamp_array.tcl`, so that cell's R_lim is off the trigger tree. The fault's entry sits in the macro's configuration, whose build draws the leaf and then the macro again from the patched script, and the macro's LVS catches it (the macro configuration's faults check at commit c3812fd). Before the macro was drawn the entry sat in the array's configuration, where the array_uniform row failed on the extracted netlist (4e-8, the untriggered cell carries no collector current); array_on_voltage alone would not catch it, since with fifteen cells sharing the trigger the array sits 0.02 V lower.
+`tests/faults/limit_off_trigger_tree.patch` leaves out the TopVia1 under the foot of one limit in `layout/clamp_array.tcl`, so that cell's R_lim is off the trigger tree. The fault's entry sits in the macro's configuration, whose build draws the leaf and then the macro again from the patched script, and the macro's LVS catches it (the macro configuration's faults check in the CI run at 5c6851d). Before the macro was drawn the entry sat in the array's configuration, where the array_uniform row failed on the extracted netlist (4e-8, the untriggered cell carries no collector current); array_on_voltage alone would not catch it, since with fifteen cells sharing the trigger the array sits 0.02 V lower.
 
 ### Wiring resistance
 
@@ -575,4 +575,4 @@ Which rows hold:
 - Ten times the on-resistance (0.061 ohm mm; the design review reads at least seven times from the kit's silicide-blocked ESD devices) moves the hbm peak by 24 mV, and a hundred times (0.56 ohm mm) by 0.26 V to 5.70 V; every row holds. The design review's break-even near 1.0 ohm mm at slow_cold is not reached in either run.
 - With en_n held high on a powered rail, the weak-zap row stays unmet at every point (P7), and at gain 2 the 2 kV case at fast_hot stopped with 'timestep too small' in one cell.
 
-Two runs of the ninety gave no figure, both non-convergence in the avalanche of one cell at the zap's edge on a powered rail (gain 4, hbm_powered at fast_hot; gain 2, the en_n-held-high point at fast_hot); the target exits with 1 for them. A search of the stored literature (documentation, issue threads and web pages) for TLP figures of a gate-grounded or substrate-triggered 3.3 V NMOS, and for any TLP data of this kit's ESD devices, found none that can be cited: the kit's own NMOS clamps (nmoscl_2, nmoscl_4) are described as clamps for a 2 kV and a 4 kV rating (gdsfactory's IHP cell library, Source code for ihp.cells2.passives, function esd), but their model has no snapback and no TLP figures are given with them. A second search, with the model and datasheet, found no TLP figures of a comparable device either. A third, with the trigger resized, again found nothing citable for the gain or the on-resistance: the stored copy of Huang and Chiu, A Substrate-and-Gate Triggering NMOS Device for High ESD Reliability in Deep Submicrometer Technology, gives its abstract only (second breakdown current 18 to 29 % above a GGNMOS, no figure of holding voltage, on-resistance or gain that can be read); an article on a floating-bulk GGNMOS in the Journal of Semiconductor Technology and Science gives, in its introduction, about 10 V of trigger voltage for a conventional GGNMOS in 3.3 V I/O and no holding voltage, on-resistance or gain in the stored part; a textbook, Amerasekera and Duvvury, ESD in Silicon Integrated Circuits, is stored as its front matter only; and a public compact model of an ESD clamp (the Berkeley ESD clamp model, BESD 1.0.0) carries default parameters for a 48 V trigger, not a measurement. Two figures of the background papers bear on the uncited numbers. Ker et al. (section 4.1, Fig. 10(a)) show their 0.6 um, 5 V device holding at about 7.6 V against a 12 V breakdown; the same ratio on our 6.1 V breakdown would hold near 3.9 V, close to a 3.6 V rail, which a gain well above 4 would approach. Operation principles of gate-driven and substrate-triggered designs for ESD protection (section Experimental verification, Fig. 8(b)) gives 2.8 kV HBM for a 200 um / 0.5 um NMOS in a 0.35 um process, about 9 mA/um of It2 through Ker et al.'s eq. 1, or about 1.5 A for one of our cells.
+Two runs of the ninety gave no figure, both non-convergence in the avalanche of one cell at the zap's edge on a powered rail (gain 4, hbm_powered at fast_hot; gain 2, the en_n-held-high point at fast_hot); the target exits with 1 for them. A search of the stored literature (documentation, issue threads and web pages) for TLP figures of a gate-grounded or substrate-triggered 3.3 V NMOS, and for any TLP data of this kit's ESD devices, found none that can be cited: the kit's own NMOS clamps (nmoscl_2, nmoscl_4) are described as clamps for a 2 kV and a 4 kV rating (gdsfactory's IHP cell library, Source code for ihp.cells2.passives, function esd), but their model has no snapback and no TLP figures are given with them. A second search, with the model and datasheet, found no TLP figures of a comparable device either. A third, with the trigger resized, again found nothing citable for the gain or the on-resistance: the stored copy of Huang and Chiu, A Substrate-and-Gate Triggering NMOS Device for High ESD Reliability in Deep Submicrometer Technology, gives its abstract only (second breakdown current 18 to 29 % above a GGNMOS, no figure of holding voltage, on-resistance or gain that can be read); an article on a floating-bulk GGNMOS in the Journal of Semiconductor Technology and Science gives, in its introduction, about 10 V of trigger voltage for a conventional GGNMOS in 3.3 V I/O and no holding voltage, on-resistance or gain in the stored part; a textbook, Amerasekera and Duvvury, ESD in Silicon Integrated Circuits, is stored as its front matter only; and a public compact model of an ESD clamp (the Berkeley ESD clamp model, BESD 1.0.0) carries default parameters for a 48 V trigger, not a measurement. Two figures of the background papers bear on the uncited numbers. Ker et al. (section 4.1, Fig. 10(a)) show their 0.6 um, 5 V device holding at about 7.6 V against a 12 V breakdown; the same ratio on our 6.1 V breakdown would hold near 3.9 V, close to a 3.6 V rail, which a gain well above 4 would approach. Operation principles of gate-driven and substrate-triggered designs for ESD protection (section Experimental verification, Fig. 8(b)) gives 2.8 kV HBM for a 200 um / 0.5 um NMOS in a 0.35 um process, about 9 mA/um of It2 through Ker et al.'s eq. 1, or about 1.5 A for one of our cells. A fourth search, made while the macro was drawn (TLP on-resistance and holding voltage of multi-finger and substrate-triggered NMOS, and the parasitic n-p-n's gain, in the stored web pages and issue threads), again found nothing citable: the pages give abstracts only (a compact distributed multi-finger MOSFET model for circuit-level ESD simulation, and Luchies, de Kort and Verweij, Fast turn-on of an NMOS ESD protection transistor: measurements and simulations), and the kit's issue threads on its ESD devices (the pull requests that added diodevdd, diodevss and nmoscl) give symbols, models and layouts but no TLP figures.
