@@ -26,17 +26,11 @@ build/layout/%.gds: layout/%.tcl
 	cp build/layout/$*/$*.gds $@
 
 # The macro reads the three written leaves as they are and draws only the
-# wiring between them and the pins.
-build/layout/rail_clamp.gds: layout/rail_clamp.tcl $(BLOCKS:%=build/layout/%.gds)
-	rm -rf build/layout/rail_clamp && mkdir -p build/layout/rail_clamp
-	cd build/layout/rail_clamp && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../$< </dev/null
-	test -s build/layout/rail_clamp/rail_clamp.gds
-	$(PYTHON_EXE) scripts/kit_layers.py build/layout/rail_clamp/rail_clamp.gds
-	cp build/layout/rail_clamp/rail_clamp.gds $@
-	cp build/layout/rail_clamp/rail_clamp.lef build/layout/rail_clamp.lef
+# wiring between them and the pins; its script also writes the LEF.
+build/layout/rail_clamp.gds: $(BLOCKS:%=build/layout/%.gds)
 
 build/layout/rail_clamp.lef: build/layout/rail_clamp.gds
-	test -s $@
+	cp build/layout/rail_clamp/rail_clamp.lef $@
 
 # Main job: the HBM bench at the typical corner
 hbm: setup layout

@@ -17,22 +17,7 @@ Rtest test 0 1k
 * MACRO WITH ONE LATERAL N-P-N ON EACH BASE
 * Extraction is capacitance only, so VDD, VSS and trig are ideal nets here.
 xdut vdd 0 en_n test b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 rail_clamp
-Xq0 vdd b0 0 lnpn w=160
-Xq1 vdd b1 0 lnpn w=160
-Xq2 vdd b2 0 lnpn w=160
-Xq3 vdd b3 0 lnpn w=160
-Xq4 vdd b4 0 lnpn w=160
-Xq5 vdd b5 0 lnpn w=160
-Xq6 vdd b6 0 lnpn w=160
-Xq7 vdd b7 0 lnpn w=160
-Xq8 vdd b8 0 lnpn w=160
-Xq9 vdd b9 0 lnpn w=160
-Xq10 vdd b10 0 lnpn w=160
-Xq11 vdd b11 0 lnpn w=160
-Xq12 vdd b12 0 lnpn w=160
-Xq13 vdd b13 0 lnpn w=160
-Xq14 vdd b14 0 lnpn w=160
-Xq15 vdd b15 0 lnpn w=160
+.include $ROOT/benches/array_cells.inc
 
 .option method=gear reltol=1e-4 gmin=1e-10 rshunt=1e12
 .control
