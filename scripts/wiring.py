@@ -235,7 +235,16 @@ SUPPLY_VDD = [
     Vias("TopVia2", (ARRAY_X - 63.7, 14.6, ARRAY_X - 57.7, 169.4)),
 ]
 VSS_STACK = (ARRAY_X + 65.4, STRAP_VSS - 4.2, DRIVER_X - 2.0, STRAP_VSS + 4.2)
-DETECTOR_LEFT, DETECTOR_STRAP = DRIVER_X + 77.5, DRIVER_X + 159.5
+DETECTOR_LEFT, DETECTOR_STRAP, DETECTOR_RIGHT = DRIVER_X + 77.5, DRIVER_X + 159.5, DRIVER_X + 167.5
+
+# Where layout/rail_clamp.tcl places each leaf (origin, flipped left to right).
+# The paths below are written for these places, so a drawing whose leaves sit
+# elsewhere is refused rather than measured at the wrong spots.
+FLOORPLAN = {
+    "clamp_array": (ARRAY_X, ARRAY_Y, False),
+    "trigger_driver": (DRIVER_X, 0.0, False),
+    "rc_detector": (DETECTOR_RIGHT, 0.0, True),
+}
 DETECTOR_DROP = (DETECTOR_STRAP - 24.0, 166.6, DETECTOR_STRAP - 4.0, 169.5)
 STRAP_TOP = ARRAY_Y + 73.2
 
@@ -320,8 +329,17 @@ def resistance(drawing, pieces):
     return sum(row[2] for row in rows), rows
 
 
+def check_floorplan(drawing):
+    for cell, (x, y, flipped) in FLOORPLAN.items():
+        places = [(round(inst.dcplx_trans.disp.x, 3), round(inst.dcplx_trans.disp.y, 3), inst.dcplx_trans.is_mirror())
+                  for inst in drawing.top.each_inst() if inst.cell.name == cell]
+        if places != [(round(x, 3), round(y, 3), flipped)]:
+            raise WiringError(f"{cell}: placed at {places or 'nowhere'}, the paths expect ({x:g}, {y:g}, flipped {flipped})")
+
+
 def compute(path):
     drawing = load(path)
+    check_floorplan(drawing)
     return {name: resistance(drawing, pieces)[0] for name, pieces in PATHS.items()}
 
 
@@ -331,6 +349,7 @@ def main(argv):
     args = parser.parse_args(argv)
     try:
         drawing = load(args.gds)
+        check_floorplan(drawing)
         results = {name: resistance(drawing, pieces) for name, pieces in PATHS.items()}
     except WiringError as error:
         print(f"wiring: {error}", file=sys.stderr)

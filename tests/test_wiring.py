@@ -122,11 +122,42 @@ def test_path_total_and_rows(tmp_path):
 def test_main_prints_each_path(tmp_path, monkeypatch, capsys):
     path = gds(tmp_path, [(METAL2, 0, 0, 100, 10)])
     monkeypatch.setattr(wiring, "PATHS", {"vdd_array": [wiring.Strap("Metal2", (0, 5), (100, 5))]})
+    monkeypatch.setattr(wiring, "FLOORPLAN", {})
     assert wiring.compute(path)["vdd_array"] == pytest.approx(0.88, rel=0.01)
     assert wiring.main([str(path)]) == 0
     out = capsys.readouterr().out
     assert "vdd_array" in out
     assert "880.0 mOhm" in out
+
+
+def placed(tmp_path, places):
+    """A top cell holding one instance of each named leaf at (x, y, flipped)."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("rail_clamp")
+    for name, (x, y, flipped) in places.items():
+        leaf = layout.create_cell(name)
+        leaf.shapes(layout.layer(*METAL2)).insert(db.DBox(0, 0, 1, 1))
+        top.insert(db.DCellInstArray(leaf.cell_index(), db.DCplxTrans(1, 0, flipped, x, y)))
+    path = tmp_path / "placed.gds"
+    layout.write(str(path))
+    return wiring.load(path)
+
+
+def test_leaves_where_the_paths_expect_them(tmp_path, monkeypatch):
+    monkeypatch.setattr(wiring, "FLOORPLAN", {"array": (10.0, 20.0, False), "detector": (50.0, 0.0, True)})
+    wiring.check_floorplan(placed(tmp_path, {"array": (10.0, 20.0, False), "detector": (50.0, 0.0, True)}))
+
+
+@pytest.mark.parametrize("places", [
+    {"array": (10.5, 20.0, False), "detector": (50.0, 0.0, True)},
+    {"array": (10.0, 20.0, False), "detector": (50.0, 0.0, False)},
+    {"array": (10.0, 20.0, False)},
+])
+def test_a_leaf_moved_flipped_or_missing_fails(tmp_path, monkeypatch, places):
+    monkeypatch.setattr(wiring, "FLOORPLAN", {"array": (10.0, 20.0, False), "detector": (50.0, 0.0, True)})
+    with pytest.raises(wiring.WiringError):
+        wiring.check_floorplan(placed(tmp_path, places))
 
 
 # BAD INPUT
