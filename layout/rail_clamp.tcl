@@ -24,6 +24,19 @@ proc leaf {cell x y {flip ""}} {
     } else {
         getcell $cell h child 0 0 parent [on_grid $x]um [on_grid $y]um
     }
+    return [instance list self]
+}
+
+# Centre of a leaf's label in um
+proc label_at {instance name} {
+    box -1000um -1000um -1000um -1000um
+    findlabel $instance/$name
+    box units microns
+    lassign [box values] x1 y1 x2 y2
+    if {$x1 < -999} {
+        error "no label $name in $instance"
+    }
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
 }
 
 # Single cut between metal n and n+1 centred on x y, 0.5 um pads
@@ -65,7 +78,7 @@ set driver_x 162.4                   ;# 8 um from the array, room for the VSS st
 set detector_right 329.9             ;# 8 um from the driver, room for three tracks and four stacks
 set width 332.9                      ;# en_n and test stacks beyond the detector
 
-leaf clamp_array $array_x $array_y
+set array [leaf clamp_array $array_x $array_y]
 leaf trigger_driver $driver_x 0
 leaf rc_detector $detector_right 0 flip
 
@@ -231,12 +244,8 @@ foreach net {en_n test} y [list [dict get $crossing en_n] [dict get $pins_detect
     rect metal2 [expr {$stack_edge - 0.25}] [expr {$y - 0.5}] $width [expr {$y + 0.5}]
     port_label $net metal2 [expr {$width - 0.5}] $y
 }
-set bases {-42.0 -56.4 -14.0 -71.4 14.0 -56.4 42.0 -71.4 -42.0 -13.8 -14.0 -28.8 14.0 -13.8 42.0 -28.8
-           -42.0 28.8 -14.0 13.8 14.0 28.8 42.0 13.8 -42.0 71.4 -14.0 56.4 14.0 71.4 42.0 56.4}
-set k 0
-foreach {x y} $bases {
-    port_label b$k metal2 [expr {$array_x + $x}] [expr {$array_y + $y}]
-    incr k
+for {set k 0} {$k < 16} {incr k} {
+    port_label b$k metal2 {*}[label_at $array b$k]
 }
 
 select top cell
