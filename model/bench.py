@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import concurrent.futures
 import math
 import os
@@ -6,6 +7,8 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+
+import numpy as np
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
@@ -20,9 +23,12 @@ TLP_VOLTS = [10, 20, 35, 50, 72, 95]  # V into 50 ohm: about 0.15 to 1.8 A
 LEAK_VOLTS = [3.0, 3.6]  # V, the ends of the supply range; the fit's reference is their middle
 LEAK_TEMPS = [0, 27, 70]  # C, both ends of the specification's range and the middle
 ARRAY_WIRING = ["Rwvdda", "Rwvssa"]  # top-level wiring in series with the array
+RAMP_RISE = 1e-6  # s, 0 to 3.6 V: the ramp that the transistors and the model must agree on
 MODEL = [HERE / "rail_clamp.sv", HERE / "pad_net.sv"]
-BENCHES = {"hbm": HERE / "hbm_tb.sv", "tb": HERE / "tb_rail_clamp.sv"}
-TOPS = {"hbm": "hbm_tb", "tb": "tb_rail_clamp"}
+BENCHES = {"hbm": HERE / "hbm_tb.sv", "tb": HERE / "tb_rail_clamp.sv", "ramp": HERE / "ramp_tb.sv"}
+TOPS = {"hbm": "hbm_tb", "tb": "tb_rail_clamp", "ramp": "ramp_tb"}
+PARAMS = {"ramp": {"T_RAMP": RAMP_RISE}}
+SIMULATORS = ("icarus", "verilator")
 MISSES = HERE / "tb_misses.txt"
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = ([-+0-9.eE]+)$")
 CHECK = re.compile(r"^(PASS|MISS|FAIL) ([a-z0-9_]+)")
@@ -45,6 +51,10 @@ def runs():
     found += [Run(leak_name(v, t), "benches/standby.sp", temp=t, vdd=v, table="standby.dat")
               for v in LEAK_VOLTS for t in LEAK_TEMPS]
     return found
+
+
+def ramp_run():
+    return Run("ramp_1us", "benches/ramp.sp", params={"tramp": RAMP_RISE}, table="ramp.dat")
 
 
 def leak_name(volts, temp):
@@ -128,12 +138,14 @@ def simulate_model(simulator, bench, folder):
     work.mkdir(parents=True, exist_ok=True)
     sources = [str(path) for path in MODEL + [BENCHES[bench]]]
     plusargs = [f"+miss_{name}" for name in misses()] if bench == "tb" else []
+    params = PARAMS.get(bench, {})
     if simulator == "icarus":
-        steps = [["iverilog", "-g2012", f"-I{folder}", "-o", "sim.vvp", *sources],
+        steps = [["iverilog", "-g2012", f"-I{folder}", *(f"-P{TOPS[bench]}.{name}={value:g}" for name, value in params.items()),
+                  "-o", "sim.vvp", *sources],
                  ["vvp", "-n", "sim.vvp", *plusargs]]
     else:
         steps = [["verilator", "--binary", "--timing", f"-I{folder}", "--top-module", TOPS[bench],
-                  "-Mdir", "obj", "-o", "sim", *sources],
+                  *(f"-G{name}={value:g}" for name, value in params.items()), "-Mdir", "obj", "-o", "sim", *sources],
                  ["obj/sim", *plusargs]]
     with open(work / "run.log", "w") as log:
         for step in steps:
@@ -167,46 +179,26 @@ def checks_of(text, what):
     return found
 
 
-def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
-    except KeyError as missing:
-        print(f"model bench: {missing} is not set (run it from signoff)", file=sys.stderr)
-        return 2
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+# THE MODEL AGAINST THE TRANSISTORS
 
+def hbm_figures(logs, params, tran, standby, worst):
+    """The model's HBM peak, hold and leakage beside the transistors', and the
+    testbench's checks, from the logs of hbm_tb and tb_rail_clamp."""
     try:
-        tables = simulate_all(runs(), folder / "runs", header, netlist, pdk_root, default_jobs())
-        params, notes, tran, standby, worst = fit_all(tables)
-        write_fit(folder, params, notes, temp)
-
-        jobs = [(sim, bench) for sim in ("icarus", "verilator") for bench in ("hbm", "tb")]
-        with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-            logs = dict(zip(jobs, pool.map(lambda job: simulate_model(*job, folder), jobs)))
-    except (RunError, fit.FitError, measure.MeasureError, BenchError, OSError) as error:
-        print(f"model bench: {error}", file=sys.stderr)
-        return 1
-
-    try:
-        hbm = {sim: figures_of(logs[(sim, "hbm")], f"{sim} hbm") for sim in ("icarus", "verilator")}
-        tb = {sim: figures_of(logs[(sim, "tb")], f"{sim} tb") for sim in ("icarus", "verilator")}
-        checks = {sim: checks_of(logs[(sim, "tb")], f"{sim} tb") for sim in ("icarus", "verilator")}
+        hbm = {sim: figures_of(logs[(sim, "hbm")], f"{sim} hbm") for sim in SIMULATORS}
+        tb = {sim: figures_of(logs[(sim, "tb")], f"{sim} tb") for sim in SIMULATORS}
+        checks = {sim: checks_of(logs[(sim, "tb")], f"{sim} tb") for sim in SIMULATORS}
         peaks = {sim: hbm[sim]["vpeak_v"] for sim in hbm}
-    except (BenchError, KeyError) as error:
-        print(f"model bench: {error}", file=sys.stderr)
-        return 1
+    except KeyError as missing:
+        raise BenchError(f"a model run printed no {missing}") from None
     if checks["icarus"] != checks["verilator"]:
-        print(f"model bench: the simulators disagree on the checks: {checks}", file=sys.stderr)
-        return 1
+        raise BenchError(f"the simulators disagree on the checks: {checks}")
     for name, verdict in checks["icarus"].items():
         print(f"model bench: check {name}: {verdict.lower()} in both simulators", file=sys.stderr)
 
     tran_peak = tran["vpeak_v"]
     error = {sim: 100 * abs(peak - tran_peak) / tran_peak for sim, peak in peaks.items()}
-    figures = {
+    return {
         "hbm_error_pct": max(error.values()),
         "hbm_peak_v": max(peaks.values()),
         "hbm_peak_icarus_v": peaks["icarus"],
@@ -223,6 +215,94 @@ def main():
         "ontime_us": params["TAU_DET"] * -math.log(1 - params["K_TRIP"]) * 1e6,
         "tb_misses": sum(1 for verdict in checks["icarus"].values() if verdict == "MISS"),
     }
+
+
+RAMP_FIGURES = ("firings", "fire_us", "ontime_us", "itrig_peak_ma", "ivdd_peak_ma")
+
+
+def tran_ramp(table):
+    """The transistors' figures on a supply ramp, as model/ramp_tb.sv prints
+    the model's: firings, the time from the ramp's start to the first firing,
+    from there to the last release (or the run's end), and the peak trigger
+    and pin currents."""
+    t = measure.column(table, "time")
+    itrig = measure.column(table, "itrig")
+    ivdd = measure.column(table, "ivdd")
+    count = measure.firings(table)
+    fire = ontime = 0.0
+    if count:
+        fire = measure.first_above(t, itrig, measure.FIRED)
+        release = measure.last_crossing(t, itrig, measure.OFF, measure.FALL)
+        end = release if release is not None and release > fire else float(t[-1])
+        ontime = end - fire
+    return {"firings": count, "fire_us": fire * 1e6, "ontime_us": ontime * 1e6,
+            "itrig_peak_ma": float(np.max(itrig)) * 1e3, "ivdd_peak_ma": float(np.max(ivdd)) * 1e3}
+
+
+def error_pct(model, tran):
+    """The model's error against the transistors in percent; where the
+    transistors give 0, any other value is 100 % off."""
+    if tran == 0:
+        return 0.0 if model == 0 else 100.0
+    return 100 * abs(model - tran) / abs(tran)
+
+
+def ramp_figures(tran, models):
+    """The transistors' ramp figures beside the model's, each of the model's
+    from the simulator farthest from the transistors, and the difference in
+    firings that the row judges."""
+    if not models:
+        raise BenchError("no model run on the ramp")
+    figures = {}
+    for name in RAMP_FIGURES:
+        try:
+            values = [tran[name]] + [model[name] for model in models.values()]
+        except KeyError:
+            raise BenchError(f"a ramp run printed no {name}") from None
+        figures[f"tran_{name}"] = values[0]
+        figures[f"model_{name}"] = max(values[1:], key=lambda value: abs(value - values[0]))
+    figures["firings_diff"] = abs(figures["model_firings"] - figures["tran_firings"])
+    figures["ontime_error_pct"] = error_pct(figures["model_ontime_us"], figures["tran_ontime_us"])
+    figures["itrig_error_pct"] = error_pct(figures["model_itrig_peak_ma"], figures["tran_itrig_peak_ma"])
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="The model's block runs, fit and runs against the transistors.")
+    parser.add_argument("against", nargs="?", choices=["hbm", "ramp"], default="hbm",
+                        help="hbm: the HBM bench and the model's testbench (default); "
+                             f"ramp: the supply ramp in {RAMP_RISE * 1e6:g} us")
+    args = parser.parse_args(argv)
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    except KeyError as missing:
+        print(f"model bench: {missing} is not set (run it from signoff)", file=sys.stderr)
+        return 2
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+
+    try:
+        found = runs() + ([ramp_run()] if args.against == "ramp" else [])
+        tables = simulate_all(found, folder / "runs", header, netlist, pdk_root, default_jobs())
+        params, notes, tran, standby, worst = fit_all(tables)
+        write_fit(folder, params, notes, temp)
+
+        benches = ("ramp",) if args.against == "ramp" else ("hbm", "tb")
+        jobs = [(sim, bench) for sim in SIMULATORS for bench in benches]
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+            logs = dict(zip(jobs, pool.map(lambda job: simulate_model(*job, folder), jobs)))
+
+        if args.against == "ramp":
+            models = {sim: figures_of(logs[(sim, "ramp")], f"{sim} ramp") for sim in SIMULATORS}
+            figures = ramp_figures(tran_ramp(measure.read_table(tables["ramp_1us"])), models)
+        else:
+            figures = hbm_figures(logs, params, tran, standby, worst)
+    except (RunError, fit.FitError, measure.MeasureError, BenchError, OSError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+
     for name, value in figures.items():
         if not math.isfinite(value):
             print(f"model bench: {name} is not finite", file=sys.stderr)

@@ -6,8 +6,9 @@
 // The network moves half a step after the model: vpad by forward Euler, and
 // vdd by solving the 0.5 ohm rail against the model's current and slope.
 module pad_net #(
-    parameter int FEED = 0,  // 0 HBM unpowered, 1 HBM powered, 2 ramp 10 us, 3 ramp 5 us, 4 standby sweep
+    parameter int FEED = 0,  // 0 HBM unpowered, 1 HBM powered, 2 ramp 0 to 3.6 V in T_RAMP, 3 standby sweep
     parameter real T_STOP = 1e-6,  // s
+    parameter real T_RAMP = 10e-6,  // s, rise of the ramp of FEED 2
     parameter real VZAP = 2000.0,  // V, HBM charge voltage
     parameter bit TABLE = 1'b0  // write model_hbm.dat
 );
@@ -57,9 +58,8 @@ module pad_net #(
   function automatic real supply(input real t);
     case (FEED)
       1: return ramp(t, 0.0, 10e-6, 0.0, 3.3);
-      2: return ramp(t, 0.0, 10e-6, 0.0, 3.6);
-      3: return ramp(t, 0.0, 5e-6, 0.0, 3.6);
-      4:
+      2: return ramp(t, 0.0, T_RAMP, 0.0, 3.6);
+      3:
       if (t < 8e-6) return ramp(t, 0.0, 5e-6, 0.0, 3.0);
       else if (t < 12e-6) return ramp(t, 8e-6, 10e-6, 3.0, 3.3);
       else return ramp(t, 12e-6, 14e-6, 3.3, 3.6);
@@ -104,7 +104,7 @@ module pad_net #(
     for (longint k = 0; k < STEPS; k++) begin
       t = (k + 0.5) * DT;
       check_known(t);
-      if (FEED == 4) temp_c = (t < 16.5e-6) ? 27.0 : 70.0;
+      if (FEED == 3) temp_c = (t < 16.5e-6) ? 27.0 : 70.0;
       v_old = vdd;
       vdd = (vpad / R_RAIL - i_vdd + g_vdd * v_old) / (1.0 / R_RAIL + g_vdd);
       i_rail = (vpad - vdd) / R_RAIL;
@@ -125,7 +125,7 @@ module pad_net #(
       if (!trig_on && was_on) t_last_off = t;
       was_on = trig_on;
       // Standby: each level read 2 us after its ramp, the temperature raised at 16 us
-      if (FEED == 4) begin
+      if (FEED == 3) begin
         if (k == longint'(7e-6 / DT)) leak_3v0_27c = i_vdd;
         if (k == longint'(12e-6 / DT) - 1) leak_3v3_27c = i_vdd;
         if (k == longint'(16e-6 / DT)) leak_3v6_27c = i_vdd;

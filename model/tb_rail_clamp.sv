@@ -13,8 +13,8 @@ module tb_rail_clamp;
   pad_net #(.FEED(0), .T_STOP(12e-6)) hbm ();
   pad_net #(.FEED(1), .T_STOP(24e-6)) powered ();
   pad_net #(.FEED(2), .T_STOP(12e-6)) ramp10 ();
-  pad_net #(.FEED(3), .T_STOP(7e-6)) ramp5 ();
-  pad_net #(.FEED(4), .T_STOP(18e-6)) standby ();
+  pad_net #(.FEED(2), .T_STOP(7e-6), .T_RAMP(5e-6)) ramp5 ();
+  pad_net #(.FEED(3), .T_STOP(18e-6)) standby ();
   pad_net #(.FEED(0), .T_STOP(12e-6), .VZAP(250.0)) zap250 ();
   pad_net #(.FEED(1), .T_STOP(24e-6), .VZAP(250.0)) zap250_powered ();
 

@@ -1,6 +1,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -92,3 +93,85 @@ def test_listed_misses_are_read_and_a_bad_name_fails(tmp_path, monkeypatch):
     listed.write_text("Ramp-5us\n")
     with pytest.raises(bench.BenchError):
         bench.misses()
+
+
+# THE RAMP AGAINST THE MODEL
+
+US = 1e-6
+
+
+def ramp_table(fire=0.4 * US, release=2.5 * US, itrig=0.36, ivdd=0.61, rest=100e-6):
+    """A ramp run's table: the trigger on from fire to release (none where fire
+    is None), the pin drawing ivdd while it is on and rest otherwise."""
+    t = np.linspace(0, 20 * US, 20001)
+    on = np.zeros_like(t, dtype=bool) if fire is None else (t >= fire) & (t < release)
+    return {"time": t, "itrig": np.where(on, itrig, 0.0), "ivdd": np.where(on, ivdd, rest)}
+
+
+def test_tran_ramp_reads_one_firing():
+    found = bench.tran_ramp(ramp_table())
+    assert found["firings"] == 1
+    assert found["fire_us"] == pytest.approx(0.4, abs=2e-3)
+    assert found["ontime_us"] == pytest.approx(2.1, abs=2e-3)
+    assert found["itrig_peak_ma"] == pytest.approx(360)
+    assert found["ivdd_peak_ma"] == pytest.approx(610)
+
+
+def test_tran_ramp_without_a_firing_gives_zero_times():
+    found = bench.tran_ramp(ramp_table(fire=None))
+    assert found == {"firings": 0, "fire_us": 0.0, "ontime_us": 0.0, "itrig_peak_ma": 0.0,
+                     "ivdd_peak_ma": pytest.approx(0.1)}
+
+
+def test_tran_ramp_that_never_releases_runs_to_the_end():
+    found = bench.tran_ramp(ramp_table(release=30 * US))
+    assert found["ontime_us"] == pytest.approx(19.6, abs=2e-3)
+
+
+def test_tran_ramp_without_a_trigger_column_fails():
+    table = ramp_table()
+    del table["itrig"]
+    with pytest.raises(bench.measure.MeasureError):
+        bench.tran_ramp(table)
+
+
+MODEL_OFF = {"firings": 0, "fire_us": 0.0, "ontime_us": 0.0, "itrig_peak_ma": 0.0, "ivdd_peak_ma": 0.11}
+
+
+def test_ramp_figures_of_a_model_that_stays_off():
+    tran = bench.tran_ramp(ramp_table())
+    found = bench.ramp_figures(tran, {"icarus": MODEL_OFF, "verilator": MODEL_OFF})
+    assert found["firings_diff"] == 1
+    assert found["tran_ontime_us"] == pytest.approx(2.1, abs=2e-3) and found["model_ontime_us"] == 0
+    assert found["ontime_error_pct"] == 100 and found["itrig_error_pct"] == 100
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ramp_figures_take_the_simulator_farthest_from_the_transistors(order):
+    tran = {"firings": 1, "fire_us": 0.38, "ontime_us": 2.0, "itrig_peak_ma": 360.0, "ivdd_peak_ma": 610.0}
+    near = {"firings": 1, "fire_us": 0.36, "ontime_us": 2.1, "itrig_peak_ma": 370.0, "ivdd_peak_ma": 600.0}
+    far = {"firings": 2, "fire_us": 0.30, "ontime_us": 1.8, "itrig_peak_ma": 340.0, "ivdd_peak_ma": 640.0}
+    models = dict(list({"icarus": near, "verilator": far}.items())[::order])
+    found = bench.ramp_figures(tran, models)
+    assert found["model_firings"] == 2 and found["firings_diff"] == 1
+    assert found["model_fire_us"] == 0.30
+    assert found["model_ontime_us"] == 1.8 and found["ontime_error_pct"] == pytest.approx(10)
+    assert found["model_itrig_peak_ma"] == 340 and found["itrig_error_pct"] == pytest.approx(100 * 20 / 360)
+    assert found["model_ivdd_peak_ma"] == 640
+
+
+def test_ramp_figures_with_a_figure_missing_or_no_model_fail():
+    tran = bench.tran_ramp(ramp_table())
+    partial = dict(MODEL_OFF)
+    del partial["ontime_us"]
+    with pytest.raises(bench.BenchError):
+        bench.ramp_figures(tran, {"icarus": MODEL_OFF, "verilator": partial})
+    with pytest.raises(bench.BenchError):
+        bench.ramp_figures(tran, {})
+
+
+def test_error_pct_against_zero():
+    assert bench.error_pct(0.0, 0.0) == 0.0
+    assert bench.error_pct(1.0, 0.0) == 100.0
+    assert bench.error_pct(1.1, 1.0) == pytest.approx(10.0)
+    assert bench.error_pct(0.9, 1.0) == pytest.approx(10.0)
