@@ -45,6 +45,8 @@ def runs():
         Run("det_edge", "model/decks/det_edge.sp"),
         Run("det_tail", "model/decks/det_tail.sp"),
         Run("det_force", "model/decks/det_force.sp"),
+        Run("det_lag", "model/decks/det_lag.sp"),
+        Run("det_reset", "model/decks/det_reset.sp"),
         Run("ramp_e", "model/decks/ramp_e.sp"),
         Run("hbm", "benches/hbm.sp"),
     ]
@@ -94,6 +96,15 @@ def fit_all(tables):
     params.update(tail)
     notes.append(f"S_RES: 2 ns edge to 5 V, rail falling to 1 V (model/decks/det_tail.sp), "
                  f"on-time {ontime_tail * 1e6:.4g} us")
+
+    params.update(fit.fit_lag(read["det_lag"]))
+    notes.append("V_LAG, N2_LAG, V_N2: detector and driver on 0 to 2 V in 20 us with n1 held at 0 V "
+                 "(model/decks/det_lag.sp)")
+
+    reset, rms = fit.fit_reset(read["det_reset"], params["TAU_DET"])
+    params.update(reset)
+    notes.append(f"V_RST, V_SR: detector and driver on 0 to 3.6 V in 5 us with n2 held at 0 V "
+                 f"(model/decks/det_reset.sp), lag of n1 fitted to {rms * 1e3:.3g} mV rms")
 
     grid = []
     for v in LEAK_VOLTS:

@@ -279,6 +279,92 @@ def fit_tail(table, tau_det, k_trip, v_dio):
     return {"S_RES": 0.5 * (low + high)}, ontime
 
 
+# TIMER WHILE IDLE: INV1 AGAINST ITS KEEPER, AND THE RESET
+
+def fit_lag(table, low=0.2, high=0.05, hold=0.3):
+    """From the slow rail ramp with n1 held at 0 V, where the lag vres - n1 is
+    the reservoir itself: V_LAG, the lag at which the trigger fires; and
+    N2_LAG and V_N2 of n2 = N2_LAG exp((lag - V_LAG)/V_N2), how far inv1
+    lifts n2 against its keeper below that. The keeper takes n2 down once the
+    rail is high enough to drive it, to the least n2 within hold of reservoir
+    below the firing, and the lift starts from there. The fit is a
+    least-squares line through ln(n2) from V_LAG - low, or from where n2 has
+    risen to twice that least n2 if that is later, to V_LAG - high."""
+    t = column(table, "time")
+    itrig = column(table, "itrig")
+    vres = column(table, "vres")
+    n2 = column(table, "vn2")
+    fire = _need(first_above(t, itrig, FIRED), "the trigger never fires")
+    v_lag = _at(t, vres, fire)
+    near = np.nonzero((t < fire) & (vres > v_lag - hold))[0]
+    if not len(near):
+        raise FitError("no point of n2 below the firing")
+    kept = near[int(np.argmin(n2[near]))]
+    lifted = _need(first_above(t[kept:], n2[kept:], 2 * n2[kept]), "n2 never rises from the keeper's hold")
+    window = (t >= lifted) & (t < fire) & (vres > v_lag - low) & (vres < v_lag - high)
+    if np.count_nonzero(window) < 10:
+        raise FitError("fewer than 10 points of n2 between the keeper's hold and the firing")
+    if np.any(n2[window] <= 0):
+        raise FitError("n2 is not above 0 V below the firing")
+    slope, intercept = np.polyfit(vres[window] - v_lag, np.log(n2[window]), 1)
+    if slope <= 0:
+        raise FitError("n2 does not rise with the lag")
+    return {"V_LAG": v_lag, "N2_LAG": float(np.exp(intercept)), "V_N2": float(1 / slope)}
+
+
+def idle_lag(vres, step, tau_det, v_rst, v_sr):
+    """The lag vres - n1 of the model's idle timer with n2 at 0 V
+    (rail_clamp.sv, TIMER): R_det and the reset together,
+    dn1/dt = (vres - n1)(1 + exp((vres - V_RST)/V_SR))/TAU_DET, each step
+    taken exactly for that step's conductance, from n1 = 0. v_rst and v_sr
+    may be arrays that broadcast together; the lag gets their shape and one
+    more axis, the time, first."""
+    v_rst, v_sr = np.broadcast_arrays(np.asarray(v_rst, dtype=float), np.asarray(v_sr, dtype=float))
+    n1 = np.zeros(v_rst.shape)
+    lag = np.empty((len(vres),) + v_rst.shape)
+    for k, v in enumerate(vres):
+        rate = (1 + np.exp(np.minimum((v - v_rst) / v_sr, 50.0))) * step / tau_det
+        n1 = n1 + (v - n1) * -np.expm1(-rate)
+        lag[k] = v - n1
+    return lag
+
+
+def fit_reset(table, tau_det, step=1e-9, start=0.2, settled=0.1):
+    """V_RST and V_SR of the reset's conductance, exp((vres - V_RST)/V_SR)
+    times R_det's, from the ramp with n2 held at 0 V: the pair for which the
+    model's idle timer, driven by the run's reservoir, gives the run's lag in
+    least squares, from the reservoir's rise through start until the lag has
+    fallen to settled of its peak. Searched on a grid, coarse and then fine
+    about the best. Returns the parameters and the fit's rms error in V."""
+    t = column(table, "time")
+    if float(t[-1]) <= 100 * step:
+        raise FitError("the reset run is too short")
+    grid = np.arange(0.0, float(t[-1]), step)
+    vres = np.interp(grid, t, column(table, "vres"))
+    lag = vres - np.interp(grid, t, column(table, "vn1"))
+    peak = int(np.argmax(lag))
+    if lag[peak] < 0.05:
+        raise FitError(f"n1 lags the reservoir by only {lag[peak]:.3g} V")
+    after = np.nonzero(lag[peak:] < settled * lag[peak])[0]
+    if not len(after):
+        raise FitError("the reset never returns n1 to the reservoir")
+    first = int(np.argmax(vres > start))
+    stop = peak + int(after[0]) + 1
+    if first >= peak:
+        raise FitError("the lag peaks before the reservoir rises")
+
+    v_rst = np.linspace(0.1, 2.0, 191)
+    v_sr = np.geomspace(0.01, 0.5, 61)
+    for _ in range(2):
+        model = idle_lag(vres[:stop], step, tau_det, v_rst[:, None], v_sr[None, :])
+        error = ((model[first:] - lag[first:stop, None, None]) ** 2).mean(0)
+        i, j = np.unravel_index(int(np.argmin(error)), error.shape)
+        best = (float(v_rst[i]), float(v_sr[j]), float(np.sqrt(error[i, j])))
+        v_rst = best[0] + np.linspace(-0.02, 0.02, 41)
+        v_sr = best[1] * np.geomspace(0.8, 1.25, 41)
+    return {"V_RST": best[0], "V_SR": best[1]}, best[2]
+
+
 # LEAKAGE
 
 def _leak_terms(volts, temps, amps, v_ref, t_ref, v_lk, t_lk):

@@ -2,7 +2,8 @@
 
 `timescale 1ps / 1fs
 
-// Every state advances once a step by forward Euler. The outputs include
+// Every state advances once a step by forward Euler, but for the idle timer,
+// whose step is exact for the step's conductance. The outputs include
 // di/dv so that a bench can take an implicit step through the stiff clamp.
 package rail_clamp_pkg;
   localparam real DT = 50.0e-12;  // s, the integration step of the model and its benches: 40 steps on a 2 ns edge
@@ -26,6 +27,12 @@ module rail_clamp #(
     parameter real S_RES = 0.0,  // V/s, reservoir droop while the trigger runs from it (tail run)
     parameter real TAU_RES = 0.0,  // s, reservoir bleeding down to a fallen rail when idle (edge run)
     parameter real TAU_LK = 0.0,  // s, lockout decay after each release (edge run)
+    // TIMER WHILE IDLE (rc_detector Xreset; trigger_driver inv1 and Xkeep)
+    parameter real V_LAG = 0.0,  // V, lag vres - n1 at which inv1 fires against its keeper (lag run)
+    parameter real N2_LAG = 0.0,  // V, n2 that inv1 holds against its keeper at that lag (lag run)
+    parameter real V_N2 = 0.0,  // V, lag for one e-fold of n2 below V_LAG (lag run)
+    parameter real V_RST = 0.0,  // V, gate drive vres - n2 at which the reset conducts as R_det does (reset run)
+    parameter real V_SR = 0.0,  // V, gate drive for one e-fold of the reset's conductance (reset run)
     // CLAMP WITH ITS TRIGGER: TLP points of the whole clamp, pin voltage and current
     parameter real TLP_V1 = 0.0, TLP_I1 = 0.0,
     parameter real TLP_V2 = 0.0, TLP_I2 = 0.0,
@@ -67,7 +74,8 @@ module rail_clamp #(
   real o;  // V, override node: do/dt = dvdd/dt - o/TAU_O
   real enf;  // V, filtered en_n: denf/dt = (en_n * vdd - enf)/TAU_EN
   real vres;  // V, reservoir: max(vres, vdd - V_DIO), drooping or bleeding below the rail
-  real n1;  // V, timer node: 0 on firing, dn1/dt = (vres - n1)/TAU_DET
+  real n1;  // V, timer node: 0 on firing, then charged toward vres through R_det, and the reset while idle
+  real n2;  // V, inv1's output while idle, which is the reset's gate
   real lk;  // V, lockout node: the reservoir at release, dlk/dt = -lk/TAU_LK, locked above E_TH
   bit override;  // override set, held while the trigger is on
   bit snapped;  // one cell in snapback without the trigger
@@ -80,6 +88,7 @@ module rail_clamp #(
     enf = 0.0;
     vres = 0.0;
     n1 = 0.0;
+    n2 = 0.0;
     lk = 0.0;
     override = 1'b0;
     snapped = 1'b0;
@@ -93,6 +102,7 @@ module rail_clamp #(
   initial begin
     if (!(TAU_E > 0 && E_TH > 0 && TAU_O > 0 && O_TH > 0 && TAU_EN > 0 && EN_TH > 0 &&
           TAU_DET > 0 && K_TRIP > 0 && K_TRIP < 1 && V_DIO > 0 && S_RES > 0 && TAU_RES > 0 && TAU_LK > 0 &&
+          V_LAG > 0 && N2_LAG > 0 && V_N2 > 0 && V_RST > 0 && V_SR > 0 &&
           TLP_V1 > 0 && TLP_V2 > TLP_V1 && TLP_V3 > TLP_V2 && TLP_V4 > TLP_V3 &&
           TLP_V5 > TLP_V4 && TLP_V6 > TLP_V5 && TLP_I1 > 0 && TLP_I2 > TLP_I1 &&
           TLP_I3 > TLP_I2 && TLP_I4 > TLP_I3 && TLP_I5 > TLP_I4 && TLP_I6 > TLP_I5 &&
@@ -135,6 +145,8 @@ module rail_clamp #(
     real vt;
     real lk_scale;
     real lk_junction;
+    real trip;
+    real g_rst;
     bit disabled;
     bit fire;
 
@@ -152,12 +164,32 @@ module rail_clamp #(
     else if (trig_on && vres > vdd) vres = (vres - S_RES * DT > vdd) ? vres - S_RES * DT : vdd;
     else if (!trig_on && vres > vdd) vres = vres - (vres - vdd) * DT / TAU_RES;
 
-    // FIRING: an edge while armed and not locked out, the override through an
-    // asserted en_n, or the test pin
+    // LOCKOUT AND OVERRIDE
     if (!trig_on) lk = lk - lk * DT / TAU_LK;
     if (o > O_TH && enf > EN_TH && lk <= E_TH) override = 1'b1;
     disabled = (enf > EN_TH) && !override;
-    fire = !trig_on && lk <= E_TH && ((e > E_TH && !disabled) || override);
+
+    // IDLE TIMER: R_det and the reset PMOS charge n1 toward the reservoir.
+    // inv1 trips with n1 below K_TRIP of vres, and while idle its keeper holds
+    // n2 low until the lag vres - n1 reaches at least V_LAG; short of that trip
+    // inv1 lifts n2 by N2_LAG exp((lag - trip)/V_N2), unless an asserted en_n
+    // holds it low. The reset's conductance, exp((vres - n2 - V_RST)/V_SR)
+    // times R_det's, is small below about 1 V of reservoir, so there n1 lags
+    // a fast ramp, and the lag, lifting n2, weakens the reset further. n2 is
+    // inv1's answer to the last step's lag, so a step of the reservoir meets
+    // the reset as it was. The timer's step is exact for the step's
+    // conductance, which is stiff once the reset is on.
+    trip = (V_LAG > (1.0 - K_TRIP) * vres) ? V_LAG : (1.0 - K_TRIP) * vres;
+    if (!trig_on) begin
+      g_rst = $exp((vres - n2 - V_RST) / V_SR);
+      n1 = n1 + (vres - n1) * (1.0 - $exp(-(1.0 + g_rst) * DT / TAU_DET));
+      n2 = disabled ? 0.0 : N2_LAG * $exp((vres - n1 - trip) / V_N2);
+      if (n2 > vres) n2 = vres;
+    end
+
+    // FIRING: an edge while armed and not locked out, the override through an
+    // asserted en_n, the idle timer lagging past inv1's trip, or the test pin
+    fire = !trig_on && ((lk <= E_TH && ((e > E_TH && !disabled) || override)) || (!disabled && vres - n1 > trip));
 
     // TIMER: set to 0 on firing and held there by the test pin, then charging
     // to the reservoir until it reaches K_TRIP of it
@@ -171,7 +203,7 @@ module rail_clamp #(
         override = 1'b0;
         lk = vres;
       end
-    end else n1 = vres;
+    end
 
     // SNAPBACK without the trigger: set above V_T1, held down to V_H
     if (vdd > V_T1) snapped = 1'b1;

@@ -260,6 +260,112 @@ def test_fit_tail_longer_than_the_model_allows_fails():
         fit.fit_tail(table, tau * 0.5, k_trip, v_dio)
 
 
+# TIMER WHILE IDLE
+
+def lag_table(v_lag=0.75, n2_lag=0.4, v_n2=0.06):
+    """The slow ramp with n1 held at 0 V: vres rises at 0.1 V/us, n2 follows
+    the keeper law below the firing and the trigger fires at v_lag."""
+    t = np.linspace(0, 20 * US, 4001)
+    vres = 0.1e6 * t
+    on = vres >= v_lag
+    n2 = np.where(on, vres, np.minimum(vres, n2_lag * np.exp((vres - v_lag) / v_n2)))
+    return {"time": t, "itrig": np.where(on, 0.05, 0.0), "vres": vres, "vn2": n2}
+
+
+def test_fit_lag_gives_the_trip_and_the_keeper_law():
+    params = fit.fit_lag(lag_table(0.75, 0.4, 0.06))
+    assert params["V_LAG"] == pytest.approx(0.75, abs=0.002)
+    assert params["N2_LAG"] == pytest.approx(0.4, rel=0.02)
+    assert params["V_N2"] == pytest.approx(0.06, rel=0.01)
+
+
+def test_fit_lag_keeps_unequal_values_apart():
+    params = fit.fit_lag(lag_table(0.9, 0.2, 0.03))
+    assert params["V_LAG"] == pytest.approx(0.9, abs=0.002)
+    assert params["N2_LAG"] == pytest.approx(0.2, rel=0.02)
+    assert params["V_N2"] == pytest.approx(0.03, rel=0.01)
+
+
+def test_fit_lag_starts_where_the_keeper_has_taken_n2_down():
+    # Before the keeper turns on, n2 follows the reservoir up to 0.2 V and
+    # stays there up to 0.55 V of it; then the keeper takes n2 down, e-fold
+    # every 20 mV, to a least n2 at 0.61 V, inside the window of 0.2 V below a
+    # 0.75 V firing, and inv1 lifts it from there.
+    table = lag_table(0.75, 0.4, 0.06)
+    vres = table["vres"]
+    keeper = np.where(vres < 0.55, np.minimum(vres, 0.2), 0.2 * np.exp(-(vres - 0.55) / 0.02))
+    table["vn2"] = np.where(vres < 0.75, keeper + table["vn2"], table["vn2"])
+    params = fit.fit_lag(table)
+    assert params["V_LAG"] == pytest.approx(0.75, abs=0.002)
+    assert params["V_N2"] == pytest.approx(0.06, rel=0.05)
+    assert params["N2_LAG"] == pytest.approx(0.4, rel=0.05)
+
+
+def test_fit_lag_without_a_firing_or_with_n2_falling_fails():
+    table = lag_table()
+    table["itrig"] = np.zeros_like(table["time"])
+    with pytest.raises(fit.FitError):
+        fit.fit_lag(table)
+    table = lag_table()
+    table["vn2"] = np.where(table["vres"] < 0.75, 0.4 * np.exp(-(table["vres"] - 0.75) / 0.06), 0.75)
+    with pytest.raises(fit.FitError):
+        fit.fit_lag(table)
+
+
+def test_fit_lag_without_n2_fails():
+    table = lag_table()
+    del table["vn2"]
+    with pytest.raises(MeasureError):
+        fit.fit_lag(table)
+
+
+def test_idle_lag_with_the_reset_off_is_the_rc_lag_of_a_ramp():
+    step, tau, slope = 1 * NS, 2 * US, 0.5e6
+    t = np.arange(0, 4 * US, step)
+    lag = fit.idle_lag(slope * t, step, tau, 100.0, 0.05)
+    expected = slope * tau * (1 - np.exp(-t / tau))
+    assert lag[-1] == pytest.approx(expected[-1], rel=2e-3)
+    assert lag[len(t) // 4] == pytest.approx(expected[len(t) // 4], rel=2e-3)
+
+
+def reset_table(v_rst=0.63, v_sr=0.06, tau=2.2 * US):
+    """n1 on the 5 us ramp with n2 at 0 V, from the reset's law by forward
+    Euler on a step ten times finer than the fit's."""
+    step = 0.1 * NS
+    t = np.arange(0, 3 * US, step)
+    vdd = 0.72e6 * t
+    vres = np.maximum(vdd - 0.4, 0.0)
+    n1 = np.zeros_like(t)
+    for k in range(1, len(t)):
+        rate = (1 + np.exp(min((vres[k] - v_rst) / v_sr, 50.0))) / tau
+        n1[k] = n1[k - 1] + (vres[k] - n1[k - 1]) * min(1.0, rate * step)
+    keep = slice(None, None, 20)
+    return {"time": t[keep], "vres": vres[keep], "vn1": n1[keep]}
+
+
+def test_fit_reset_recovers_the_reset_that_made_the_lag():
+    params, rms = fit.fit_reset(reset_table(0.63, 0.06), 2.2 * US)
+    assert params["V_RST"] == pytest.approx(0.63, abs=0.005)
+    assert params["V_SR"] == pytest.approx(0.06, rel=0.05)
+    assert rms < 5e-3
+
+
+def test_fit_reset_keeps_unequal_values_apart():
+    params, _ = fit.fit_reset(reset_table(0.9, 0.12), 2.2 * US)
+    assert params["V_RST"] == pytest.approx(0.9, abs=0.005)
+    assert params["V_SR"] == pytest.approx(0.12, rel=0.05)
+
+
+def test_fit_reset_without_a_lag_or_without_the_reset_taking_over_fails():
+    table = reset_table()
+    table["vn1"] = table["vres"]
+    with pytest.raises(fit.FitError):
+        fit.fit_reset(table, 2.2 * US)
+    table = reset_table(v_rst=5.0)
+    with pytest.raises(fit.FitError):
+        fit.fit_reset(table, 2.2 * US)
+
+
 # LEAKAGE
 
 def leak_points(i_lf=3e-9, i_lt=1e-9, v_lk=6.0, t_lk=20.0):

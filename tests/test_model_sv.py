@@ -94,3 +94,33 @@ def test_a_detector_that_fires_on_ramps_fails_and_can_be_listed(tmp_path):
     stale = run([f"+miss_{name}" for name in failed] + ["+miss_leakage_rises"])
     assert stale.returncode != 0
     assert "FAIL leakage_rises: listed as a miss but passes" in stale.stdout
+
+
+RAMP_TB = ROOT / "model/ramp_tb.sv"
+
+
+def ramp_figures(folder, t_ramp):
+    build = subprocess.run(["verilator", "--binary", "--timing", f"-I{folder}", "--top-module", "ramp_tb",
+                            f"-GT_RAMP={t_ramp:g}", "-Mdir", str(folder / "obj_ramp"), "-o", "sim",
+                            *map(str, [MODEL, PAD, RAMP_TB])], capture_output=True, text=True)
+    assert build.returncode == 0, build.stdout + build.stderr
+    done = subprocess.run([str(folder / "obj_ramp/sim")], capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
+
+
+def test_a_1us_ramp_fires_the_clamp_through_the_lagging_timer(tmp_path):
+    found = ramp_figures(case_folder(tmp_path), 1e-6)
+    assert found["firings"] == 1
+    assert 0.3 < found["fire_us"] < 0.45
+    assert 1.5 < found["ontime_us"] < 3.5
+    assert found["itrig_peak_ma"] > 100 and found["ivdd_peak_ma"] > 300
+
+
+def test_a_reset_on_at_any_reservoir_leaves_the_1us_ramp_off(tmp_path):
+    # V_RST a tenth of the case's: the reset keeps n1 on the reservoir from the
+    # start, so nothing lags and only the pin's capacitance draws current
+    found = ramp_figures(case_folder(tmp_path, [("V_RST", "0.063")]), 1e-6)
+    assert found["firings"] == 0 and found["ontime_us"] == 0
+    assert found["ivdd_peak_ma"] < 0.2
+
