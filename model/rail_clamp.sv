@@ -169,21 +169,17 @@ module rail_clamp #(
     if (o > O_TH && enf > EN_TH && lk <= E_TH) override = 1'b1;
     disabled = (enf > EN_TH) && !override;
 
-    // IDLE TIMER: R_det and the reset PMOS charge n1 toward the reservoir.
-    // inv1 trips with n1 below K_TRIP of vres, and while idle its keeper holds
-    // n2 low until the lag vres - n1 reaches at least V_LAG; short of that trip
-    // inv1 lifts n2 by N2_LAG exp((lag - trip)/V_N2), unless an asserted en_n
-    // holds it low. The reset's conductance, exp((vres - n2 - V_RST)/V_SR)
-    // times R_det's, is small below about 1 V of reservoir, so there n1 lags
-    // a fast ramp, and the lag, lifting n2, weakens the reset further. n2 is
-    // inv1's answer to the last step's lag, so a step of the reservoir meets
-    // the reset as it was. The timer's step is exact for the step's
-    // conductance, which is stiff once the reset is on.
-    trip = (V_LAG > (1.0 - K_TRIP) * vres) ? V_LAG : (1.0 - K_TRIP) * vres;
+    // IDLE TIMER
+    // Below about 1 V of reservoir the reset PMOS is off, so n1 lags a fast
+    // ramp through R_det alone. inv1 then lifts n2, the reset's gate, against
+    // its keeper, which weakens the reset further, and fires once the lag
+    // passes its trip. n2 answers the previous step's lag, so that a step of
+    // the reservoir meets the reset as it was.
+    trip = (V_LAG > (1.0 - K_TRIP) * vres) ? V_LAG : (1.0 - K_TRIP) * vres;  // the keeper holds n2 up to V_LAG
     if (!trig_on) begin
       g_rst = $exp((vres - n2 - V_RST) / V_SR);
-      n1 = n1 + (vres - n1) * (1.0 - $exp(-(1.0 + g_rst) * DT / TAU_DET));
-      n2 = disabled ? 0.0 : N2_LAG * $exp((vres - n1 - trip) / V_N2);
+      n1 = n1 + (vres - n1) * (1.0 - $exp(-(1.0 + g_rst) * DT / TAU_DET));  // exact: stiff once the reset is on
+      n2 = disabled ? 0.0 : N2_LAG * $exp((vres - n1 - trip) / V_N2);  // an asserted en_n holds n2 low
       if (n2 > vres) n2 = vres;
     end
 

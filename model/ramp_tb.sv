@@ -1,6 +1,4 @@
-// Supply ramp on the rail_clamp model, with the source and rail of
-// benches/ramp.sp: 0 to 3.6 V in T_RAMP through 1 ohm into 1 nF at the pad,
-// 0.5 ohm from the pad to the VDD pin, en_n and test low.
+// Supply ramp on the rail_clamp model, with the source and rail of benches/ramp.sp.
 
 `timescale 1ps / 1fs
 
