@@ -351,3 +351,10 @@ cited; the design notes give the sensitivity).
        configuration; row ``overshoot_en_firings`` at every corner in CI
        (0 at typ, slow_cold and fast_hot) and at every crossing (0 at all
        four).
+   * - M1
+     - The model stayed off on a 1 us supply ramp that fires the clamp.
+     - serious
+     - The model's idle timer lags the reservoir while the reset is off and
+       fires at inv1's trip.
+     - ``signoff/rail_clamp_model_ramp.toml``, row ``model_ramp_firings``:
+       one firing each.

@@ -1,6 +1,6 @@
 # rail_clamp
 
-rail_clamp is a substrate-triggered power-rail ESD clamp for the 3.3 V analog and radio domain of a battery-powered sensor chip on IHP SG13G2. It sits between VDD and VSS. During a 2 kV human-body-model discharge it holds the rail below 6.0 V, it draws nanoamps in standby, and it stays off through supply ramps. An RC detector sees the fast edge of the event, and a three-stage inverter driver turns it into trigger current. That current flows through one rppd limit per cell into the local p-substrate of sixteen gate-grounded sg13_hv_nmos cells, where it turns on each cell's lateral n-p-n. The gate never sees the trigger.
+rail_clamp is a substrate-triggered power-rail ESD clamp for the 3.3 V analog and radio domain of a battery-powered sensor chip on IHP SG13G2. It sits between VDD and VSS. During a 2 kV human-body-model discharge it holds the rail below 6.0 V, it draws nanoamps in standby, and it stays off through supply ramps of 0 to 3.6 V as fast as 5 us (a ramp in 1 us fires it, and draws about 0.6 A for 2 us). An RC detector sees the fast edge of the event, and a three-stage inverter driver turns it into trigger current. That current flows through one rppd limit per cell into the local p-substrate of sixteen gate-grounded sg13_hv_nmos cells, where it turns on each cell's lateral n-p-n. The gate never sees the trigger.
 
 ```
  VDD ──┬───────────┬───────────────┬─────────────────────────┬──────────── drains of every cell
@@ -67,6 +67,7 @@ The project's own rows, in the same run; every one is met except the weak powere
 | cell holding voltage at 70 C | > 3.6 V | 5.84 V | every corner |
 | half the lateral gain: HBM peak (`signoff/rail_clamp_half_gain.toml`) | < 6.0 V | 5.34 V | ss, 3.0 V, 70 C, wcs (slow_cold 5.21 V) |
 | half the lateral gain: TLP at 1.33 A | < 6.0 V | 5.56 V | ss, 3.0 V, 70 C, wcs (slow_cold 5.44 V) |
+| model's firings on 0 to 3.6 V in 1 us, less the transistors' (`signoff/rail_clamp_model_ramp.toml`) | 0 | 0, one firing each | typ (signoff run of that configuration at 7d16a24) |
 
 The wiring computed from the drawn macro moved every figure by 0.03 V or less against the hand estimate of the previous CI runs (bd5740d, 59a7b96 and 76da75a, all alike): the HBM peak from 4.60 to 4.59 V and the TLP figure from 4.79 to 4.78 V at slow_cold, the powered zap from 5.23 to 5.25 V and with en_n held high from 5.69 to 5.72 V at fast_hot (design notes, Wiring resistance). On the extracted macro, whose netlist carries no wiring resistance, the TLP figure at typ is 4.27 V, 0.19 V under the 4.46 V of the leaves with the computed wiring (design review B4). Against the circuit before its trigger was resized for margin (inv3 1600 um, R_lim 40 ohm; the CI run at a70c125), the HBM peak fell from 5.65 to 4.59 V at slow_cold and the TLP figure from 5.79 to 4.78 V; the standby at fast_hot rose from 42 to 57 nA (of 100), and the three leaves grew from 47,214 to 48,471 um2. The design notes (Margin) give the budget, the sizing runs and every cost.
 
@@ -78,8 +79,11 @@ The real-number model (`model/rail_clamp.sv`) takes its parameters from block ru
 | trigger hold | 1.26 us | 1.96 us |
 | standby, 3.3 V, 27 C | 4.04 nA | 3.99 nA (row standby_typ) |
 | standby, 3.6 V, 70 C (tt) | 14.6 nA | 15.0 nA |
+| 0 to 3.6 V in 1 us: firings | 1 | 1 |
+| the same: firing, on-time | 0.36 us into the ramp, 2.39 us | 0.40 us, 2.15 us |
+| the same: peak trigger current, peak current into VDD | 373 mA, 616 mA | 359 mA, 615 mA |
 
-The model's hold is now 0.70 us shorter than the transistors': with the larger trigger the transistors' hold rose from 1.55 to 1.96 us, while the model's, whose reservoir droops at a rate fitted to a run with the rail falling to 1 V, fell from 1.40 to 1.26 us. The cause was not traced further, and no row judges the model's hold; it is recorded in doc/failures.md.
+The ramp rows come from the bench of `signoff/rail_clamp_model_ramp.toml` at 7d16a24, whose model's idle timer lags the reservoir while the reset PMOS is off, below about 1 V of reservoir, as the circuit's does (design notes, Real-number model); before that the model stayed off on this ramp (doc/failures.md). The model's hold is now 0.70 us shorter than the transistors': with the larger trigger the transistors' hold rose from 1.55 to 1.96 us, while the model's, whose reservoir droops at a rate fitted to a run with the rail falling to 1 V, fell from 1.40 to 1.26 us. The cause was not traced further, and no row judges the model's hold; it is recorded in doc/failures.md.
 
 Each drawn block also has rows of its own, judged on its extracted netlist alone in the same CI run; DRC and LVS pass in each, and the own rule check counts no LU.b or wide-metal spacing violation in any block.
 
@@ -140,7 +144,7 @@ make hbm     # the HBM bench at the typical corner
 make test    # signoff run on every configuration in signoff/, then the measurement tests
 ```
 
-`make test` is what `.ci/run` calls. It draws the three leaves and the macro, then runs every configuration in `signoff/` side by side (the main one, the half-gain one, the three leaves and the macro, each into its own log, printed in turn), then the tests. On a clean clone at commit 5d3dddf, in a fresh `python3 -m venv` with an empty HOME, `.ci/run` took 23 min 58 s of wall time on 8 cores (the main configuration's spec check 1,235 s, its planted faults 158 s, pytest 28 s); at f8f00ae it took 24 min 54 s (the main configuration's spec check 1,272 s and its planted faults 174 s, the half-gain configuration's spec check 62 s, the macro's configuration beside them with DRC 44 s, LVS 28 s, extraction 22 s, its TLP row 37 s and its planted layout fault 25 s, pytest 29 s), both with every figure equal to those of the run at 5c6851d that the Results give. Before the macro, the same job took 26 min 8 s to 29 min 29 s in three runs (bd5740d, 59a7b96, 76da75a), so the wall time varies by several minutes from run to run and sits a few minutes under the 30 minute aim. `make hbm` on a fresh clone in a fresh venv took 39 s at 9b08c61 (hbm peak 4.28 V at typ). Both need the project's tools: ngspice 45, Magic 8.3, Icarus Verilog and Verilator for the model (`.ci/run` installs the last two from Debian when they are missing), the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command, which runs the benches at every corner and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make test` prints. Outside CI, `make crossings` runs every bench at the four crossings of the specification's ranges, `make sensitivity` runs hbm, hbm_powered, tlp, lnpn_cell and live on copies of the lnpn model with its gain or on-resistance changed (written into `build/sensitivity/`, the model file untouched), `make windows` reruns the leakage window, `make plots` redraws `doc/hbm_trigger.png`, `make datasheet-plots` redraws the datasheet's plots from the run folders that `make test` leaves, and `make layout-plot` redraws `doc/layout.png`. `make model CORNER=slow_cold` (or typ, fast_hot) runs the model bench at one corner and leaves the model's parameters for that corner in `build/model/spec/model/CORNER/rail_clamp_fit.svh`. `make test` draws the leaves and the macro (`make layout`) before it signs them off; the layout scripts need Magic and the kit's Magic technology, and `scripts/kit_layers.py` and the rule check need Python's klayout module.
+`make test` is what `.ci/run` calls. It draws the three leaves and the macro, then runs every configuration in `signoff/` side by side (the main one, the half-gain one, the model's ramp configuration, the three leaves and the macro, each into its own log, printed in turn), then the tests. On a clean clone at commit 5d3dddf, in a fresh `python3 -m venv` with an empty HOME, `.ci/run` took 23 min 58 s of wall time on 8 cores (the main configuration's spec check 1,235 s, its planted faults 158 s, pytest 28 s); at f8f00ae it took 24 min 54 s (the main configuration's spec check 1,272 s and its planted faults 174 s, the half-gain configuration's spec check 62 s, the macro's configuration beside them with DRC 44 s, LVS 28 s, extraction 22 s, its TLP row 37 s and its planted layout fault 25 s, pytest 29 s), both with every figure equal to those of the run at 5c6851d that the Results give. Before the macro, the same job took 26 min 8 s to 29 min 29 s in three runs (bd5740d, 59a7b96, 76da75a), so the wall time varies by several minutes from run to run and sits a few minutes under the 30 minute aim. `make hbm` on a fresh clone in a fresh venv took 39 s at 9b08c61 (hbm peak 4.28 V at typ). Both need the project's tools: ngspice 45, Magic 8.3, Icarus Verilog and Verilator for the model (`.ci/run` installs the last two from Debian when they are missing), the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command, which runs the benches at every corner and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make test` prints. Outside CI, `make crossings` runs every bench at the four crossings of the specification's ranges, `make sensitivity` runs hbm, hbm_powered, tlp, lnpn_cell and live on copies of the lnpn model with its gain or on-resistance changed (written into `build/sensitivity/`, the model file untouched), `make windows` reruns the leakage window, `make plots` redraws `doc/hbm_trigger.png`, `make datasheet-plots` redraws the datasheet's plots from the run folders that `make test` leaves, and `make layout-plot` redraws `doc/layout.png`. `make model CORNER=slow_cold` (or typ, fast_hot) runs the model bench at one corner and leaves the model's parameters for that corner in `build/model/spec/model/CORNER/rail_clamp_fit.svh`. `make test` draws the leaves and the macro (`make layout`) before it signs them off; the layout scripts need Magic and the kit's Magic technology, and `scripts/kit_layers.py` and the rule check need Python's klayout module.
 
 ## Files
 
@@ -155,14 +159,14 @@ make test    # signoff run on every configuration in signoff/, then the measurem
 | `benches/*.sp` | one ngspice deck per bench: hbm, hbm_en, hbm_en_high, hbm_powered, hbm_rearm, hbm_repeat, ramp, power_cycle, overshoot, live, live_ilim, standby, tlp, lnpn_cell, test_pin, level_trip, and macro_tlp on the extracted macro; `probe_*.inc` and `step_guide.inc` are generated with the netlists |
 | `model/rail_clamp.sv` | the real-number SystemVerilog model for chip simulation |
 | `model/bench.py`, `model/runs.py`, `model/fit.py`, `model/decks/` | the model bench: block runs at the corner, the parameter fit and the model's runs; tests in `tests/test_model_*.py` |
-| `model/hbm_tb.sv`, `model/tb_rail_clamp.sv`, `model/tb_misses.txt` | the model's HBM bench, its self-checking testbench and the list of its checks that are allowed to miss (none) |
+| `model/hbm_tb.sv`, `model/ramp_tb.sv`, `model/tb_rail_clamp.sv`, `model/tb_misses.txt` | the model's HBM and supply ramp benches, its self-checking testbench and the list of its checks that are allowed to miss (none) |
 | `benches/measure.py` | the figures of each bench, read from its waveform table; tests in `tests/test_measure.py` |
 | `layout/*.tcl` | one Magic script per drawn leaf and `layout/rail_clamp.tcl` for the macro, run by `make layout` into `build/layout/` |
 | `scripts/wiring.py` | the wiring resistance of every supply and trigger path, measured on the macro's GDS; tests in `tests/test_wiring.py` |
 | `scripts/kit_layers.py` | adds EXTBlock and DigiSub, which Magic does not write, to each GDS |
 | `scripts/layout_rules.py` | the own LU.b and wide-metal spacing check; tests in `tests/test_layout_rules.py` |
 | `scripts/plot_layout.py` | draws `doc/layout.png` from the macro's written GDS (`make layout-plot`) |
-| `signoff/` | the configuration of the whole clamp, its half-gain configuration, one of kind analog per drawn leaf and one for the macro, the locked limits (a copy) and the pending list |
+| `signoff/` | the configuration of the whole clamp, its half-gain configuration, the model's ramp configuration, one of kind analog per drawn leaf and one for the macro, the locked limits (a copy) and the pending list |
 | `tests/faults/` | the planted faults, patches that signoff applies to a copy: one limit off the array's trigger tree (layout, caught by the macro's LVS), the driver's supply on the reservoir and en_n swapped with test (top-level netlist) |
 | `crossings/` | the configuration that adds the four crossings and the power_cycle rows, and the level_trip analysis deck (`benches/level_trip.sp`) |
 | `scripts/sensitivity.py` | the model-sensitivity run; tests in `tests/test_sensitivity.py` |
@@ -182,7 +186,7 @@ make test    # signoff run on every configuration in signoff/, then the measurem
 
 The detector and driver are the repaired ones of the design review (V1 to V9, P1 to P6). rail_clamp is drawn as one macro that places the three leaves and wires them, and the macro and each leaf are DRC-clean and LVS-matched in their own configurations. Every row of the main configuration is judged on the extracted leaves (capacitance only) with the wiring resistance of every supply and trigger path computed from the drawn macro (`scripts/wiring.py`) at the top level, which replaced the hand estimate and adds the wiring between the blocks. The macro's own TLP row runs on its extracted netlist, which carries no wiring resistance, and says so (design review B4). At 1.33 A the trig path into the array carries up to 5.1 times the kit's DC current rating and the VDD and VSS straps and the TopVia2 into them up to 2.8 times; the kit gives no pulse rating (design notes).
 
-The real-number model, its agreement row and its self-checking testbench run in CI under Icarus and Verilator, and the three planted faults (one in the layout, caught by the macro's LVS, and two in the top-level netlist, one of which moves the model's HBM peak with the transistors') are caught in `signoff run`. The datasheet is `doc/datasheet.md`.
+The real-number model, its agreement row, its ramp row (`signoff/rail_clamp_model_ramp.toml`) and its self-checking testbench run in CI under Icarus and Verilator, and the three planted faults (one in the layout, caught by the macro's LVS, and two in the top-level netlist, one of which moves the model's HBM peak with the transistors') are caught in `signoff run`. The datasheet is `doc/datasheet.md`.
 
 `signoff/pending` now holds three rows, and nothing of the specification is left unbuilt:
 

@@ -1,6 +1,6 @@
 # rail_clamp
 
-Power-rail ESD clamp for a 3.3 V domain on IHP SG13G2. It sits between VDD and VSS, holds the pad below 6.0 V through a 2 kV human-body-model discharge, draws a few nanoamps in standby, and stays off through supply ramps as fast as 5 us. It is hard IP: one drawn macro of 332.9 x 176.0 um, with its GDS and LEF written by `make layout`.
+Power-rail ESD clamp for a 3.3 V domain on IHP SG13G2. It sits between VDD and VSS, holds the pad below 6.0 V through a 2 kV human-body-model discharge, draws a few nanoamps in standby, and stays off through supply ramps of 0 to 3.6 V as fast as 5 us. A ramp of 0 to 3.6 V in 1 us fires it at every corner: at typ, through the 1 ohm and 1 nF of the ramp bench, it fires 0.40 us into the ramp with VDD near 1.3 V, draws 615 mA into VDD (359 mA of it trigger current) and releases 2.15 us later, 2.55 us after the ramp starts. In 2 us the ramp fires it at fast_hot only. It is hard IP: one drawn macro of 332.9 x 176.0 um, with its GDS and LEF written by `make layout`.
 
 ## How it works
 
@@ -59,6 +59,8 @@ Every figure is from `signoff run` on every configuration in `signoff/`, the CI 
 | cell holding voltage | > 3.6 V | 5.84 V | lnpn model | 70 C, one cell |
 | HBM peak at half the lateral gain | < 6.0 V | 5.34 V (slow_cold 5.21 V) | extracted, lnpn copy with gain 0.5 | ss, 3.0 V, 70 C, wcs |
 | TLP at 1.33 A at half the lateral gain | < 6.0 V | 5.56 V (slow_cold 5.44 V) | extracted, lnpn copy with gain 0.5 | ss, 3.0 V, 70 C, wcs |
+| clamp on a 1 us supply ramp | | fires: 615 mA into VDD for 2.15 us (slow_cold 566 mA for 2.42 us, fast_hot 650 mA for 1.93 us) | extracted, model-dependent current | 0 to 3.6 V through 1 ohm, typ; `signoff sim ... ramp --at tramp=1u` at 7d16a24 |
+| model's firings on the 1 us ramp, less the transistors' | 0 | 0 (one each) | model and extracted | typ; `signoff run signoff/rail_clamp_model_ramp.toml` at 7d16a24 |
 | model's HBM peak | < 6.0 V | 4.258 V (Icarus and Verilator alike) | model | typ |
 | model's trigger hold | | 1.26 us (transistors 1.96 us) | model | typ |
 | model's standby current | | 4.04 nA (transistors 3.99 nA) | model | 3.3 V, 27 C, tt |
@@ -108,9 +110,9 @@ The macro places the three leaves in a row from the pin edge (landings, array, d
 | i_trig | output | real | trigger current into the array, A |
 | trig_on | output | logic | trigger state |
 
-Every state advances once every 50 ps (`rail_clamp_pkg::DT`). A bench samples the outputs between two steps and should solve its rail against i_vdd and g_vdd, as `model/hbm_tb.sv` does, because the clamp is stiff against a fraction of an ohm of rail. The model covers the edge detector and its ramp immunity, the en_n filter and its override, the timer with its reservoir and lockout, the clamp's V-I curve with and without the trigger, the pin capacitance, and the leakage against supply and temperature. It leaves out the driver's delay of about 1 ns, the trigger current's tail below 1.5 V, forward conduction with VDD below VSS, and the test pin's own current.
+Every state advances once every 50 ps (`rail_clamp_pkg::DT`). A bench samples the outputs between two steps and should solve its rail against i_vdd and g_vdd, as `model/hbm_tb.sv` does, because the clamp is stiff against a fraction of an ohm of rail. The model covers the edge detector; the idle timer, which lags the reservoir below about 1 V of it, so that on each ramp run (0 to 3.6 V in 1, 2, 5 and 10 us at the three corners, each with its corner's fit) the model fires where the transistors fire and stays off where they stay off (at typ it fires on 1 us, 0.36 us into the ramp against 0.40 us, for 2.39 us against 2.15 us, and stays off in 2, 5 and 10 us); the en_n filter and its override, the timer with its reservoir and lockout, the clamp's V-I curve with and without the trigger, the pin capacitance, and the leakage against supply and temperature. It leaves out the driver's delay of about 1 ns, the trigger current's tail below 1.5 V, forward conduction with VDD below VSS, and the test pin's own current.
 
-The model bench in CI compares the model with the transistors at typ. Run outside CI at the two other corners (commit 5ca8f34, with inv3 at 1600 um and 40 ohm limits), the model's HBM peak was 5.616 V against 5.653 V at slow_cold and 5.067 V against 5.098 V at fast_hot, 0.65 % and 0.61 % low; its hold was 1.67 us against 1.76 us and 1.19 us against 1.34 us.
+The model bench in CI compares the model with the transistors at typ, on the HBM bench and on the 1 us ramp. Run outside CI at the two other corners with each corner's fit (the model of 7d16a24), the model's HBM peak was 4.558 V against 4.589 V at slow_cold and 4.089 V against 4.116 V at fast_hot, 0.66 % and 0.64 % low; its hold was 1.51 us against 2.23 us and 1.08 us against 1.63 us; and it fired on the same ramps as the transistors (slow_cold: 1 us; fast_hot: 1 and 2 us).
 
 The model has no parameter defaults. Its parameters for a corner come from `make model CORNER=typ` (or slow_cold, fast_hot), which runs the blocks at that corner and writes `build/model/spec/model/CORNER/rail_clamp_fit.svh`; include that file and instantiate the model as `rail_clamp `RAIL_CLAMP_FIT clamp (...)`. `fit.txt` beside it names the run each parameter came from. The design notes give the equations and the fits.
 

@@ -127,7 +127,7 @@ The first cut's detector tripped inv1 at a fraction of the reservoir, which on a
 | edge detector | Xce0, Xce1, Xre, Xset | C_e 2 pF cmim (two 25.81 um squares, as Magic's generator stops at 30 um) and R_e 25 kohm rppd, tau_e = 50 ns: a 250 V zap, which rises at about 0.17 V/ns through the 10 ohm supply and the 1 nF, lifts e past 1 V, while the 5 us ramp lifts it 36 mV. Xset (20 um) pulls n1 low from e |
 | set pulse | Xcs, Xrs, Xsets | on a powered rail the clamp holds the edge to a volt within nanoseconds, too short for e alone; each firing also sets n1 through a 20 ns pulse (0.2 pF, 100 kohm) from n3b |
 | timer | Xrdet, Xcdet0, Xcdet1 | 1 Mohm rppd and 2 pF cmim (two 25.81 um squares) on vres, tau 2 us, which holds 1.35 us at fast_hot while the rail sags |
-| reset | Xreset | 5.4 um / 0.6 um PMOS from vres to n1, gated by n2: n1 follows vres while idle, so it never lags a ramp and no event starts with a head start; it loses to Xset and Xsets |
+| reset | Xreset | 5.4 um / 0.6 um PMOS from vres to n1, gated by n2: above about 1 V of reservoir it returns n1 to vres within 10 ns of a release and holds it there while idle, so no event starts with a head start; it loses to Xset and Xsets. Below about 1 V of reservoir it is off (at typ it conducts as R_det does at 0.63 V of gate drive, e-fold more every 61 mV), n1 lags the reservoir through R_det alone, and on a ramp of 0 to 3.6 V in 1 us the lag reaches inv1's trip and fires the clamp (Real-number model, below) |
 | lockout | Xlkp, Xclk, Xrlk, Xlock | lk charges from vres while n3 is low and decays through 1 Mohm and 0.5 pF (0.5 us) after the release; Xlock holds e low meanwhile, so the rail's own recovery edge cannot set the timer again. Charged from vres because a current-limited supply leaves the rail below 1 V while the clamp is on |
 | inv1 | Xn1, Xp1, Xkeep | 3 um / 4 um NMOS against a 12 um / 1 um PMOS on vres (long NMOS: little crowbar current from the reservoir); a 1 um / 4 um keeper on n2, gated by n3, holds the idle state in subthreshold |
 | fast path | Xien, Xieo, Xiep, Xfast | e (4 um) or the override detector o (16 um) pulls eb low and a 40 um PMOS from vres lifts n2 before inv1 has switched; it carries 1.8 times the en_n pull-down stack's current at mid-rail (typ, DC) |
@@ -467,11 +467,21 @@ With en_n held high, the 250 V and 500 V zaps again gave no figure at any crossi
 
 ## Idle state at low VDD
 
-Each node the repairs added has a defined idle state while VDD is still low: e and o sit on their resistors to VSS, n1 follows vres through the reset PMOS, lk decays through R_lk, and an open en_n is held by its half latch. The runs that judge it are ramp (10 us), ramp at 5 us, and power_cycle (3.6 V to 0 in 10 us, off for 1, 5 or 20 us, back in 10 us), each at every crossing in the runs above. At ff with wcs passives and 70 C, the crossing where the first cut failed, none fires; on the resized circuit the 5 us ramp draws 27.5 uA and the 10 us ramp 13.1 uA (26.3 and 12.1 uA on the first cut's schematic). power_cycle's peak current is that of its first power-up at every crossing (13.1 uA there), so the second ramp, with the reservoir and lockout partly charged, draws less. power_cycle is a crossings-only bench, held by rows in the crossings configuration.
+Each node the repairs added has a defined idle state while VDD is still low: e and o sit on their resistors to VSS, n1 follows vres through R_det and, above about 1 V of reservoir, through the reset PMOS, lk decays through R_lk, and an open en_n is held by its half latch. The runs that judge it are ramp (10 us), ramp at 5 us, and power_cycle (3.6 V to 0 in 10 us, off for 1, 5 or 20 us, back in 10 us), each at every crossing in the runs above. At ff with wcs passives and 70 C, the crossing where the first cut failed, none fires; on the resized circuit the 5 us ramp draws 27.5 uA and the 10 us ramp 13.1 uA (26.3 and 12.1 uA on the first cut's schematic). power_cycle's peak current is that of its first power-up at every crossing (13.1 uA there), so the second ramp, with the reservoir and lockout partly charged, draws less. power_cycle is a crossings-only bench, held by rows in the crossings configuration.
+
+Faster ramps fire the clamp. Below about 1 V of reservoir the reset PMOS is off and n1 follows the reservoir through R_det alone (2.2 us), so a fast ramp leaves it behind: at typ, 0.40 us into a ramp of 0 to 3.6 V in 1 us, the reservoir is at 0.99 V and n1 at 0.07 V. inv1, on the reservoir with its gate on n1, lifts n2 against its keeper, n2 takes the reset's drive away, and the trigger fires with the VDD pin at about 1.3 V; e stays below 0.34 V and has no part in it. The clamp then draws what the supply gives through the bench's 1.5 ohm until the timer releases it. On the extracted leaves with the computed wiring (`signoff sim signoff/rail_clamp.toml ramp --corner CORNER --at tramp=1u` or `tramp=2u`, at 7d16a24's circuit, which is that of every CI run since the macro):
+
+| ramp, 0 to 3.6 V in | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| 1 us | fires at 0.40 us: 615 mA into VDD, 359 mA of it trigger current, on for 2.15 us | fires at 0.45 us: 566 mA, 332 mA, on for 2.42 us | fires at 0.32 us: 650 mA, 381 mA, on for 1.93 us |
+| 2 us | off, 69 uA | off, 70 uA | fires at 0.66 us: 650 mA, 381 mA, on for 2.16 us |
+| 5 us, 10 us | off (CI rows ramp_fast_firings and ramp_current) | off | off |
+
+The specification's ramp is 10 us, and the project's own row holds 5 us at every corner; nothing faster is asked, and the circuit was left as it is. Every current figure after the firing involves the cells in snapback and is model-dependent; the firing itself comes at 1.3 V, far below any cell's snapback. At half the lateral gain the 1 us run at typ stopped in ngspice ('timestep too small' in one cell at 0.374 us, as the trigger turned on), so it gave no figure.
 
 ## Real-number model
 
-`model/rail_clamp.sv` is the clamp as chip simulation sees it: the rail voltage and temperature in, the current into VDD and its slope di/dv out, en_n and test as logic inputs. Every state advances by forward Euler once every 50 ps (`rail_clamp_pkg::DT`); a 2 ns HBM edge gets 40 steps, and a 10 ps step moved the model's HBM peak by 1.3 mV. The slope output lets a bench take an implicit step through the clamp, which the snapback branch needs (0.19 ohm against a 0.5 ohm rail). The model has no parameter defaults, and a run with one left unset stops at time zero.
+`model/rail_clamp.sv` is the clamp as chip simulation sees it: the rail voltage and temperature in, the current into VDD and its slope di/dv out, en_n and test as logic inputs. Every state advances by forward Euler once every 50 ps (`rail_clamp_pkg::DT`), but the idle timer, whose step is exact for the step's conductance, as the reset makes it stiff; a 2 ns HBM edge gets 40 steps, and a 10 ps step moved the model's HBM peak by 1.3 mV. The slope output lets a bench take an implicit step through the clamp, which the snapback branch needs (0.19 ohm against a 0.5 ohm rail). The model has no parameter defaults, and a run with one left unset stops at time zero.
 
 | part | state and equation | parameters | block run |
 |---|---|---|---|
@@ -480,40 +490,54 @@ Each node the repairs added has a defined idle state while VDD is still low: e a
 | en_n filter | denf/dt = (en_n v - enf)/TAU_EN, disables above EN_TH | TAU_EN, EN_TH = E_TH | en_n asserted on a 3.3 V rail |
 | reservoir | vres = max(vres, v - V_DIO); droops at S_RES while the trigger runs from it, bleeds with TAU_RES when idle | V_DIO, S_RES, TAU_RES | 2 ns edge to 5 V; the same edge with the rail falling to 1 V |
 | timer | n1 = 0 on firing, dn1/dt = (vres - n1)/TAU_DET, release at K_TRIP vres | TAU_DET, K_TRIP | 2 ns edge to 5 V (n1 from 10% to 30% of vres, and the on-time) |
+| idle timer | dn1/dt = (vres - n1)(1 + exp((vres - n2 - V_RST)/V_SR))/TAU_DET, R_det and the reset; inv1's trip is the larger of V_LAG and (1 - K_TRIP) vres, short of it inv1 lifts n2 = N2_LAG exp((vres - n1 - trip)/V_N2) (0 with en_n asserted), beyond it the clamp fires | V_LAG, N2_LAG, V_N2, V_RST, V_SR | detector and driver on 0 to 2 V in 20 us with n1 held at 0 V (the reservoir at the firing; ln n2 from 0.2 to 0.05 V below it, once n2 has risen to twice its least value near the firing); on 0 to 3.6 V in 5 us with n2 held at 0 V (the model's lag of n1 on the run's reservoir, least squares) |
 | lockout | lk = vres at release, dlk/dt = -lk/TAU_LK, armed again below E_TH | TAU_LK | 2 ns edge to 5 V (fall of lk) |
 | clamp with trigger | straight lines through six TLP points; trigger current G_T (v - V_T0) | TLP_Vk, TLP_Ik, G_T, V_T0 | tlp bench at 10 to 95 V |
 | clamp without trigger | above V_T1 one cell conducts (v - V_H)/R_H down to V_H | V_T1, V_H, R_H | lnpn_cell sweep, plus the array's wiring from the top netlist |
 | pin | C_PIN dv/dt | C_PIN | 10 us ramp (current over slope) |
 | leakage | (I_LF + I_LT exp((T - 27)/T_LK)) exp((v - 3.3)/V_LK) (1 - exp(-v/VT)) | I_LF, I_LT, V_LK, T_LK | standby bench at 3.0 and 3.6 V and 0, 27, 70 C |
 
-The model bench (`model/bench.py`, bench model of `signoff/rail_clamp.toml`) makes these runs through signoff's header and netlist, so at typ in CI they are the extracted blocks at that corner. It fits the parameters into `rail_clamp_fit.svh` in its run folder, writes `fit.txt` beside it, and runs `model/hbm_tb.sv` (the hbm bench's source, rail and decoupling) and `model/tb_rail_clamp.sv` under Icarus and under Verilator. The fits are in `model/fit.py`, with known-answer tests in `tests/test_model_fit.py`.
+The model bench (`model/bench.py`, bench model of `signoff/rail_clamp.toml`) makes these runs through signoff's header and netlist, so at typ in CI they are the extracted blocks at that corner. It fits the parameters into `rail_clamp_fit.svh` in its run folder, writes `fit.txt` beside it, and runs `model/hbm_tb.sv` (the hbm bench's source, rail and decoupling) and `model/tb_rail_clamp.sv` under Icarus and under Verilator. The fits are in `model/fit.py`, with known-answer tests in `tests/test_model_fit.py`. The bench of `signoff/rail_clamp_model_ramp.toml` (`model/bench.py ramp`, at typ in CI) makes the same runs and fit, then the ramp of 0 to 3.6 V in 1 us on the transistors (`benches/ramp.sp`) and on the model (`model/ramp_tb.sv`, the ramp bench's source and rail) under both simulators; its row requires equal firings.
 
-Two choices came from the runs:
+Three choices came from the runs:
 
 - On a steady 5 V rail the timer releases after 2.19 us, but in a discharge the rail falls below the reservoir and inv1's crowbar drains it, so the transistors release after 1.45 to 1.55 us. The model's reservoir therefore droops at S_RES while the trigger runs from it. S_RES is the droop for which the model's own timer gives the on-time of the falling-rail run (a bisection on the model's equations), 1.32 V/us at typ.
+- While idle below about 1 V of reservoir the reset PMOS is off, and n1 follows the reservoir through R_det alone. On a fast ramp the lag can reach inv1's trip; short of the trip inv1 already lifts n2, the reset's gate, against its keeper, which takes the reset's drive away, so the lag runs on to the trip. The model carries both: the reset's conductance against its gate drive vres - n2, and n2 against the lag. Without the lift of n2 the model's largest lag on the 1 us ramp stays under the trip (doc/failures.md). n2 answers the previous step's lag, so that a step of the model's reservoir, such as the rail's recovery at a release, meets the reset as it was.
 - Without its trigger the whole clamp could not be swept through snapback: a TLP or a quasi-static current sweep into it stopped with 'timestep too small' in one cell (doc/failures.md). Without a trigger the array conducts in the first cell to snap back, so that branch is the lnpn_cell sweep of one cell plus the array's wiring.
 
 What the model leaves out: the driver's delay (about 1 ns from the rail's edge to 600 mA in the edge run), the trigger current's exponential tail at a rail under 1.5 V (the model's trigger current is zero below V_T0, so its hold is the timer's), the lockout that a reservoir above a fallen rail renews after an unpowered zap, forward conduction with VDD below VSS, and the test pin's own current. A rail below V_DIO leaves the reservoir at 0 V, and then the timer releases at once; no bench of the specification fires the clamp there.
 
-At typ (the model bench in the CI run of the present circuit, extracted blocks):
+At typ (the model bench, `signoff sim signoff/rail_clamp.toml model --corner typ`, and the bench of `signoff run signoff/rail_clamp_model_ramp.toml`, both on the extracted leaves with the model of 7d16a24):
 
 | figure | model, Icarus and Verilator | transistors |
 |---|---|---|
-| HBM peak at the pad | 4.265 V (the two simulators agree to the last digit) | 4.290 V |
-| hbm_error_pct | 0.58 % | limit 10 % |
+| HBM peak at the pad | 4.258 V (the two simulators agree to the last digit) | 4.285 V |
+| hbm_error_pct | 0.61 % | limit 10 % |
 | trigger hold | 1.26 us | 1.96 us |
 | standby at 3.3 V, 27 C | 4.04 nA | 3.99 nA (row standby_typ) |
 | standby at 3.6 V, 70 C (tt) | 14.6 nA | 15.0 nA |
 | worst leakage point of the standby grid | within 3 % | |
+| 0 to 3.6 V in 1 us: firings | 1 | 1 (row model_ramp_firings: equal) |
+| the same: firing, from the ramp's start | 0.36 us | 0.40 us |
+| the same: on-time | 2.39 us | 2.15 us |
+| the same: peak trigger current | 373 mA | 359 mA |
+| the same: peak current into VDD | 616 mA | 615 mA |
+| 0 to 3.6 V in 2, 5 and 10 us | no firing (`model/ramp_tb.sv` under Verilator with the same fit, outside CI; 5 and 10 us also in the testbench's checks) | no firing (2 us above; 5 and 10 us in CI) |
+
+The model fires 0.04 us early and holds 11 % long on the 1 us ramp. inv1 releases the trigger at 0.59 of a 2.3 V reservoir in the transistors, and the model at K_TRIP, 0.63, fitted on a 4.5 V reservoir; no row judges the on-time.
+
+With each corner's own fit (`signoff sim signoff/rail_clamp.toml model --corner slow_cold` and `--corner fast_hot` on the model of 7d16a24, `model/ramp_tb.sv` under Verilator, outside CI; at fast_hot the first fit_lag took in the keeper's take-over of n2, and V_LAG, N2_LAG and V_N2 were fitted again from that run's det_lag table by the fit_lag of 7d16a24), the model fires on the same ramps as the transistors in the table of Idle state at low VDD: at slow_cold on 1 us only (0.41 us, 568 mA, 336 mA, 2.73 us), at fast_hot on 1 and 2 us (1 us: 0.28 us, 650 mA, 400 mA, 2.10 us; 2 us: 0.59 us, 650 mA, 400 mA, 2.36 us), and on neither 5 nor 10 us at either corner.
 
 With the first sizes (the CI run at commit a70c125) the model's hold was 1.40 us against 1.55 us; with the larger trigger the transistors hold longer and the model shorter. The likely cause is the droop S_RES, fitted to a run with the rail falling to 1 V, which no longer stands for the discharge; it was not traced or mended (doc/failures.md). No row judges the hold.
 
-At the other two corners, outside CI (`signoff sim signoff/rail_clamp.toml model --corner slow_cold` and `--corner fast_hot` with the model, fit and testbench of commit 5ca8f34, on the first sizes; not rerun on the present circuit), every check of the testbench passed and:
+At the other two corners, outside CI (the same model bench runs at slow_cold and fast_hot, on the extracted leaves with the model of 7d16a24), every check of the testbench passed and:
 
 | corner | model HBM peak | transistors | error | model hold | transistors | model standby at 3.6 V, 70 C | transistors |
 |---|---|---|---|---|---|---|---|
-| slow_cold | 5.616 V | 5.653 V | 0.65 % | 1.67 us | 1.76 us | 5.43 nA | 5.50 nA |
-| fast_hot | 5.067 V | 5.098 V | 0.61 % | 1.19 us | 1.34 us | 42.5 nA | 41.9 nA |
+| slow_cold | 4.558 V | 4.589 V | 0.66 % | 1.51 us | 2.23 us | 6.26 nA | 6.35 nA |
+| fast_hot | 4.089 V | 4.116 V | 0.64 % | 1.08 us | 1.63 us | 60.0 nA | 56.9 nA |
+
+On the first sizes (commit 5ca8f34) they were 5.616 against 5.653 V at slow_cold and 5.067 against 5.098 V at fast_hot, with holds of 1.67 against 1.76 us and 1.19 against 1.34 us.
 
 The standby grid was first 3 x 3, with 3.3 V as well. The CI run at commit d4eceb8 took 30 min 13 s, over the 30 minute aim, so the grid dropped its 3.3 V row (three 300 us standby runs, in the model bench and again in its planted fault). Fitted to the six remaining points of that run, the model gives 3.19, 3.82 and 10.61 nA at 3.3 V and 0, 27 and 70 C, against 3.18, 3.79 and 10.54 nA simulated, within 0.8 %.
 

@@ -176,3 +176,11 @@ The first count from the drawn macro gave 3.0 ohm from VDD to the detector and 1
 ## The netlist faults stopped applying
 
 The first CI run with the computed wiring (at 5c6851d) failed in the main configuration's faults check: the patches of the two top-level faults carried the old instance lines of the detector and the driver and the old wiring header as context, so `patch` refused them and signoff counted each as an error. Every spec row of that run was met or pending as before. The patches were written again against the present generator and netlist; `signoff run signoff/rail_clamp.toml --only faults` then showed each planted fault failing its row (function 6.48 V at slow_cold, model_hbm_peak 6.39 V, standby_en_high 6.5e8 nA). That run's clean baseline, a whole spec check, was stopped once the faults had finished, since the next CI run repeats it.
+
+## The model stayed off on a 1 us supply ramp
+
+On 0 to 3.6 V in 1 us through 1 ohm into the ramp bench's rail, the extracted transistors fire once at typ, 0.40 us into the ramp, with 359 mA of trigger current, 615 mA into the pin and 2.15 us of on-time, while the model stayed off and drew 106 uA, the pin capacitance's charging current (`signoff run signoff/rail_clamp_model_ramp.toml` at d6ce7c2). The model set n1 to vres whenever the trigger was off and fired only on e, which this ramp lifts to 0.34 V. In the circuit the reset PMOS conducts less than R_det below about 0.6 V of gate drive, so n1 charges through R_det alone and falls behind the reservoir; a 1 us ramp leaves it 0.9 V behind at 1.0 V of reservoir, inv1 lifts n2, which cuts the reset off further, and inv2 fires. No row saw it: the model bench compared the model on the HBM peak alone, and the ramp benches ran at 10 and 5 us, where neither fires.
+
+- A Python replay of a repaired timer on the transistors' reservoir waveform, with the reset's conductance a function of the reservoir alone (n2 at 0 V), left the model's largest lag on the 1 us ramp at 0.68 V, under inv1's 0.75 V trip: without inv1's lift of n2 the model still stayed off.
+- The model's idle timer now charges n1 through R_det and the reset, whose conductance is exp((vres - n2 - V_RST)/V_SR) times R_det's; inv1 lifts n2 by N2_LAG exp((lag - trip)/V_N2) and fires once the lag passes its trip. Two new block runs give the five parameters at the corner: n1 held at 0 V on a slow ramp (V_LAG 0.750 V, N2_LAG 0.419 V, V_N2 58 mV at typ) and n2 held at 0 V on the 5 us ramp (V_RST 0.628 V, V_SR 61 mV, n1's lag fitted to 3.8 mV rms).
+- The first build of it fired twice on the 1 us ramp: n2 came from the same step's lag, and at the release the rail's recovery lifted the model's reservoir by 0.3 V in one step, so n2 rose to the reservoir and cut the reset off. n2 now answers the previous step's lag. The model then fires once, 0.36 us into the ramp, with 373 mA of trigger current, 616 mA into the pin and 2.39 us of on-time; its on-time is 11 % long because inv1 trips at 0.59 of a 2.3 V reservoir against the 0.63 of K_TRIP, fitted at 4.5 V.
