@@ -60,7 +60,7 @@ Every figure is from `signoff run` on every configuration in `signoff/`, the CI 
 | HBM peak at half the lateral gain | < 6.0 V | 5.34 V (slow_cold 5.21 V) | extracted, lnpn copy with gain 0.5 | ss, 3.0 V, 70 C, wcs |
 | TLP at 1.33 A at half the lateral gain | < 6.0 V | 5.56 V (slow_cold 5.44 V) | extracted, lnpn copy with gain 0.5 | ss, 3.0 V, 70 C, wcs |
 | clamp on a 1 us supply ramp | | fires: 615 mA into VDD for 2.15 us (slow_cold 566 mA for 2.42 us, fast_hot 650 mA for 1.93 us) | extracted, model-dependent current | 0 to 3.6 V through 1 ohm, typ; `signoff sim ... ramp --at tramp=1u` at 7d16a24 |
-| model's firings on the 1 us ramp, less the transistors' | 0 | 0 (one each) | model and extracted | typ; `signoff run signoff/rail_clamp_model_ramp.toml` at 7d16a24 |
+| model's firings on the 1 us ramp, less the transistors' | 0 | 0 (one each) | model and extracted | typ; the CI run at 2a905e3 |
 | model's HBM peak | < 6.0 V | 4.258 V (Icarus and Verilator alike) | model | typ |
 | model's trigger hold | | 1.26 us (transistors 1.96 us) | model | typ |
 | model's standby current | | 4.04 nA (transistors 3.99 nA) | model | 3.3 V, 27 C, tt |

@@ -507,7 +507,7 @@ Three choices came from the runs:
 
 What the model leaves out: the driver's delay (about 1 ns from the rail's edge to 600 mA in the edge run), the trigger current's exponential tail at a rail under 1.5 V (the model's trigger current is zero below V_T0, so its hold is the timer's), the lockout that a reservoir above a fallen rail renews after an unpowered zap, forward conduction with VDD below VSS, and the test pin's own current. A rail below V_DIO leaves the reservoir at 0 V, and then the timer releases at once; no bench of the specification fires the clamp there.
 
-At typ (the model bench, `signoff sim signoff/rail_clamp.toml model --corner typ`, and the bench of `signoff run signoff/rail_clamp_model_ramp.toml`, both on the extracted leaves with the model of 7d16a24):
+At typ (the model bench, `signoff sim signoff/rail_clamp.toml model --corner typ`, and the bench of `signoff run signoff/rail_clamp_model_ramp.toml`, both on the extracted leaves with the model of 7d16a24; the CI run at 2a905e3 gave the same figures):
 
 | figure | model, Icarus and Verilator | transistors |
 |---|---|---|
