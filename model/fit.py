@@ -314,7 +314,7 @@ def fit_lag(table, low=0.2, high=0.05, hold=0.3):
 
 def idle_lag(vres, step, tau_det, v_rst, v_sr):
     """The lag vres - n1 of the model's idle timer with n2 at 0 V
-    (rail_clamp.sv, TIMER): R_det and the reset together,
+    (rail_clamp.sv, IDLE TIMER): R_det and the reset together,
     dn1/dt = (vres - n1)(1 + exp((vres - V_RST)/V_SR))/TAU_DET, each step
     taken exactly for that step's conductance, from n1 = 0. v_rst and v_sr
     may be arrays that broadcast together; the lag gets their shape and one
