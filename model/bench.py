@@ -208,7 +208,7 @@ def hbm_figures(logs, params, tran, standby, worst):
         print(f"model bench: check {name}: {verdict.lower()} in both simulators", file=sys.stderr)
 
     tran_peak = tran["vpeak_v"]
-    error = {sim: 100 * abs(peak - tran_peak) / tran_peak for sim, peak in peaks.items()}
+    error = {sim: error_pct(peak, tran_peak) for sim, peak in peaks.items()}
     return {
         "hbm_error_pct": max(error.values()),
         "hbm_peak_v": max(peaks.values()),
