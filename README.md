@@ -144,7 +144,7 @@ make hbm     # the HBM bench at the typical corner
 make test    # signoff run on every configuration in signoff/, then the measurement tests
 ```
 
-`make test` is what `.ci/run` calls. It draws the three leaves and the macro, then runs every configuration in `signoff/` side by side (the main one, the half-gain one, the model's ramp configuration, the three leaves and the macro, each into its own log, printed in turn), then the tests. On a clean clone at commit 55ede59, in a fresh `python3 -m venv` with an empty HOME, `.ci/run` took 67 min 55 s of wall time on 8 cores, green (the main configuration's spec check 3,346 s and its planted faults 577 s, the model's ramp configuration's spec check 961 s, pytest 102 s, every figure read equal to the run at 2a905e3); at 2a905e3 it took 54 min 53 s, green (the main configuration's spec check 2,766 s and its planted faults 412 s, the model's ramp configuration beside it with its spec check 856 s, pytest 81 s), over the 30 minute aim. On the same machine `make hbm` in that clone, its layout already drawn, took 68 s against the 39 s recorded below for a fresh clone at 9b08c61, which puts much of the difference on the machine; the model's ramp configuration (its block runs took 2,770 s of ngspice under that load) and the two new block runs in each model bench (219 s at typ) add to it. How the two shares split was not measured. At 5d3dddf `.ci/run` took 23 min 58 s of wall time on 8 cores (the main configuration's spec check 1,235 s, its planted faults 158 s, pytest 28 s); at f8f00ae it took 24 min 54 s (the main configuration's spec check 1,272 s and its planted faults 174 s, the half-gain configuration's spec check 62 s, the macro's configuration beside them with DRC 44 s, LVS 28 s, extraction 22 s, its TLP row 37 s and its planted layout fault 25 s, pytest 29 s), both with every figure equal to those of the run at 5c6851d that the Results give. Before the macro, the same job took 26 min 8 s to 29 min 29 s in three runs (bd5740d, 59a7b96, 76da75a), so the wall time varies by several minutes from run to run; before the model's ramp configuration it sat a few minutes under the 30 minute aim. `make hbm` on a fresh clone in a fresh venv took 39 s at 9b08c61 (hbm peak 4.28 V at typ). Both need the project's tools: ngspice 45, Magic 8.3, Icarus Verilog and Verilator for the model (`.ci/run` installs the last two from Debian when they are missing), the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command, which runs the benches at every corner and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make test` prints. Outside CI, `make crossings` runs every bench at the four crossings of the specification's ranges, `make sensitivity` runs hbm, hbm_powered, tlp, lnpn_cell and live on copies of the lnpn model with its gain or on-resistance changed (written into `build/sensitivity/`, the model file untouched), `make windows` reruns the leakage window, `make plots` redraws `doc/hbm_trigger.png`, `make datasheet-plots` redraws the datasheet's plots from the run folders that `make test` leaves, and `make layout-plot` redraws `doc/layout.png`. `make model CORNER=slow_cold` (or typ, fast_hot) runs the model bench at one corner and leaves the model's parameters for that corner in `build/model/spec/model/CORNER/rail_clamp_fit.svh`. `make test` draws the leaves and the macro (`make layout`) before it signs them off; the layout scripts need Magic and the kit's Magic technology, and `scripts/kit_layers.py` and the rule check need Python's klayout module.
+`make test` is what `.ci/run` calls. It draws the three leaves and the macro, then runs every configuration in `signoff/` side by side (the main one, the half-gain one, the model's ramp configuration, the three leaves and the macro, each into its own log, printed in turn), then the tests. On a clean clone at commit 55ede59, in a fresh `python3 -m venv` with an empty HOME, `.ci/run` took 67 min 55 s of wall time on 8 cores, green (the main configuration's spec check 3,346 s and its planted faults 577 s, the model's ramp configuration's spec check 961 s, pytest 102 s; the figures read, ten main rows at their worst corner and every figure of the ramp configuration, equal to the run at 2a905e3); at 2a905e3 it took 54 min 53 s, green (the main configuration's spec check 2,766 s and its planted faults 412 s, the model's ramp configuration beside it with its spec check 856 s, pytest 81 s), over the 30 minute aim. On the same machine `make hbm` in that clone, its layout already drawn, took 68 s against the 39 s recorded below for a fresh clone at 9b08c61, which puts much of the difference on the machine; the model's ramp configuration (its block runs took 2,770 s of ngspice under that load) and the two new block runs in each model bench (219 s at typ) add to it. How the two shares split was not measured. At 5d3dddf `.ci/run` took 23 min 58 s of wall time on 8 cores (the main configuration's spec check 1,235 s, its planted faults 158 s, pytest 28 s); at f8f00ae it took 24 min 54 s (the main configuration's spec check 1,272 s and its planted faults 174 s, the half-gain configuration's spec check 62 s, the macro's configuration beside them with DRC 44 s, LVS 28 s, extraction 22 s, its TLP row 37 s and its planted layout fault 25 s, pytest 29 s), both with every figure equal to those of the run at 5c6851d that the Results give. Before the macro, the same job took 26 min 8 s to 29 min 29 s in three runs (bd5740d, 59a7b96, 76da75a), so the wall time varies by several minutes from run to run; before the model's ramp configuration it sat a few minutes under the 30 minute aim. `make hbm` on a fresh clone in a fresh venv took 39 s at 9b08c61 (hbm peak 4.28 V at typ). Both need the project's tools: ngspice 45, Magic 8.3, Icarus Verilog and Verilator for the model (`.ci/run` installs the last two from Debian when they are missing), the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command, which runs the benches at every corner and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make test` prints. Outside CI, `make crossings` runs every bench at the four crossings of the specification's ranges, `make sensitivity` runs hbm, hbm_powered, tlp, lnpn_cell and live on copies of the lnpn model with its gain or on-resistance changed (written into `build/sensitivity/`, the model file untouched), `make windows` reruns the leakage window, `make plots` redraws `doc/hbm_trigger.png`, `make datasheet-plots` redraws the datasheet's plots from the run folders that `make test` leaves, and `make layout-plot` redraws `doc/layout.png`. `make model CORNER=slow_cold` (or typ, fast_hot) runs the model bench at one corner and leaves the model's parameters for that corner in `build/model/spec/model/CORNER/rail_clamp_fit.svh`. `make test` draws the leaves and the macro (`make layout`) before it signs them off; the layout scripts need Magic and the kit's Magic technology, and `scripts/kit_layers.py` and the rule check need Python's klayout module.
 
 ## Files
 
